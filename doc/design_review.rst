@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of ilmcap was reviewed before any circuit work by reviewers who read only the
+specification, the plan and the locked limits. They worked concrete cases by hand and with small
+loop models, and ran no circuit simulation. Findings R1 to R9 are theirs. Findings from D1 on were
+made here while the first circuits were built. The result column names the run that shows it,
+and says plainly where a row is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 18 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R1
+     - Ripple at Vin 3.3 V, 20 µA with a 600 pF output capacitor approaches
+       2·q_out/Cout = 105 to 111 mV.
+     - Serious
+     - Cout is 800 pF (cap_mim_m3_1), ripple budgeted as 2·q_out/Cout = 83 mV.
+     - ripple_20u at Vin 3.3 V, every corner (regulation bench)
+     - RESULT_R1
+   * - R2
+     - Adjacent oscillator codes 2.2 apart at 3.0 V, 20 µA make the loop hunt over codes 9 to 11.
+     - Serious
+     - The sequencer needs three fires in a row for an up-step right after an up-step. Adjacent
+       ratios held to 1.6 to 2.2.
+     - loop_settles (converter bench), the oscillator bench's adjacent ratios, and the sequencer
+       rule test
+     - RESULT_R2
+   * - R3
+     - Start-up hands over at vout 1.3 V while vin is still 1.55 to 1.8 V on a 100 µs ramp at
+       slow_cold, so each fire pulls the output down.
+     - Serious
+     - ``ready`` rises only when vout ≥ 1.3 V and vin ≥ 1.5·vout + 0.3 V, and falls below about
+       1.15 V.
+     - startup, every corner, 10 µs and 100 µs ramps (startup bench), and the ready thresholds
+       in the switches bench
+     - RESULT_R3
+   * - R4
+     - Level-shifter latches are undefined while vout is dead, and at fast_hot a latch at vin/2
+       turns S3, S7 and S5 on together.
+     - Serious
+     - A vin-domain detector makes ``ready_hv``, which forces every level shifter to its off
+       state until the output is up.
+     - startup with each latch started both ways, and forced_off in the drivers bench
+     - RESULT_R4
+   * - R5
+     - A 1 to 20 µA step from code 5 droops the output to about 0.4 V, and brown-out was
+       undefined.
+     - Serious
+     - ``ready`` falls below about 1.15 V, which restarts the start-up path and resets the
+       sequencer to code 11. A static ``floor`` bounds the lowest code.
+     - load_step (stretch) at floor 0, with the figure at floor 8 beside it (step bench)
+     - RESULT_R5
+   * - R6
+     - A 1.8 V transmission gate at a 0.9 V tap is subthreshold at slow_cold, and the tap settles
+       in milliseconds.
+     - Minor
+     - Mux devices that stay on at a 0.9 V tap from a 1.46 V supply, settling to 1 mV in 5 µs.
+     - the divider bench at slow_cold, codes 0 and 15, and vout_20u, vout_1u at every corner
+     - RESULT_R6
+   * - R7
+     - The CI runs needed at least 162 core-minutes, 81 minutes on 2 cores, and the quiescent
+       run had no budget.
+     - Serious
+     - Every run starts from an ``.ic`` of 1.5 V on vout and measures over a stated number of
+       fires. Each bench has a CPU budget.
+     - the CPU time of each bench, recorded in the design notes
+     - RESULT_R7
+   * - R8
+     - The deliverable current at slow_cold was overstated: 80 ns phase time constants leave
+       24 to 27 µA at code 11.
+     - Minor
+     - Phase time constants at most 40 ns at slow_cold, Vin 2.7 V, and code 11 at 3 MHz or more.
+     - tau1_ns and tau2_ns (switches bench), regulates at every corner, and the highest code
+       that the converter bench prints
+     - RESULT_R8
+   * - R9
+     - Coding the oscillator's range in current draws 320 nA of ramp current at code 5 and costs
+       the 1 µA efficiency.
+     - Minor
+     - Capacitor bits for codes 0 to 7 at the 10 nA bias, mirror bits only for codes 8 to 11.
+     - efficiency_1u and quiescent at typical, and the oscillator bench's supply current per code
+     - RESULT_R9
