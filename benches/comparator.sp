@@ -1,6 +1,5 @@
 * ilmcap comparator bench
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vctl = 1.5
 .param ratio = 0.6
@@ -40,12 +39,27 @@ Xdut vcmp 0 clk inp inn fire comparator
 Xdriver fire 0 0 vlog vlog driverin sky130_fd_sc_hd__inv_2
 Xsequencer fire 0 0 vlog vlog sequencerin sky130_fd_sc_hd__buf_2
 
-* Start the output latch cleared, since the operating point leaves it metastable
+* Replica of the input pair at the decision's bias, for the noise estimate only
+* The inductors hold each drain at its bias at DC and open at the noise frequencies, so they add no noise.
+Vnoisetail noisetailgate 0 {vctl}
+Vnoisedrain noisedrain 0 {vctl - 0.25}
+Vnoiseplus noiseinp 0 DC {vref} AC 1
+Vnoiseminus noiseinn 0 {vref}
+Lnoiseplus noisedrain noiseplus 1
+Lnoiseminus noisedrain noiseminus 1
+Xnoiseinp noiseplus noiseinp noisetail 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnoiseinn noiseminus noiseinn noisetail 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnoisetail noisetail noisetailgate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Start the output latch cleared, since the operating point can leave it in either state or between them
 .ic v(inp)={vref} v(inn)={vref + span + shift} v(xdut.held)=0 v(xdut.heldn)={vctl}
+
+* Solve with the sparse package, since KLU breaks the noise analysis
+.options sparse
 
 .control
 set num_threads=1
-save v(clk) v(fire) v(inn) v(inp) v(xdut.decb) i(vcmp)
+save v(clk) v(fire) v(inn) v(inp) v(xdut.decb) v(xdut.clkb) v(xdut.dinp) v(xdut.dinn) i(vcmp) v(noiseplus) v(noiseminus)
 
 * Ramp the tap down through vref and find the first fire
 tran 0.5n 35u
@@ -64,13 +78,17 @@ set fireside = "$&fireside"
 set quietside = "$&quietside"
 
 * Hold the tap 1 mV on the fire side of the trip point
+* Limit the step to 0.1 ns, since at 0.5 ns the energy and decision time scatter by several percent with any change to the netlist.
 alterparam span = 0
 alterparam shift = $fireside
 alterparam tstop = 2.4u
 alterparam thold = 4.4u
 reset
-tran 0.5n 6.4u
+tran 0.1n 6.4u 0 0.1n
 meas tran tdfire trig v(clk) val=0.75 td=1.85u rise=1 targ v(fire) val=0.75 td=1.85u rise=1
+meas tran tclkb when v(xdut.clkb)=0.75 rise=1 td=2.09u
+meas tran tdropplus when v(xdut.dinp)=1.0 fall=1 td=2.09u
+meas tran tdropminus when v(xdut.dinn)=1.0 fall=1 td=2.09u
 meas tran qcycle integ i(vcmp) from=2.099u to=2.299u
 meas tran tapbefore find v(inn) at=2.099u
 meas tran tapmax max v(inn) from=2.099u to=2.299u
@@ -84,14 +102,26 @@ echo "energy_pj = $&energy_pj"
 echo "kickback_mv = $&kickback_mv"
 echo "ileak_na = $&ileak_na"
 set tdfire = "$&tdfire"
+let integration = min(tdropplus, tdropminus) - tclkb
+let bandwidth = 0.5/integration
+set integration = "$&integration"
+set bandwidth = "$&bandwidth"
 
 * Hold the tap 1 mV on the quiet side
 alterparam shift = $quietside
 reset
-tran 0.5n 2.4u
+tran 0.1n 2.4u 0 0.1n
 meas tran tdquiet trig v(clk) val=0.75 td=1.85u rise=1 targ v(xdut.decb) val=0.75 td=1.85u rise=1
 let tdecide_ns = 1e9*max($tdfire, tdquiet)
 echo "tdecide_ns = $&tdecide_ns"
+
+* Estimate the input noise from the replica pair
+* ngspice has no periodic noise analysis, so the pair's noise density is integrated up to 1/(2 Tint), where Tint runs from the tail edge until a pair drain has fallen 0.5 V and the latch takes over. The latch's own noise is left out.
+noise v(noiseplus, noiseminus) vnoiseplus dec 20 1k $bandwidth
+let noise_uv_rms = 1e6*inoise_total
+let integration_ns = 1e9*$integration
+echo "integration_ns = $&integration_ns"
+echo "noise_uv_rms = $&noise_uv_rms"
 .endc
 
 .end

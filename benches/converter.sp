@@ -28,7 +28,9 @@ iload vout 0 20u
 
 * Run long enough for 50 fires at 20 uA with margin
 .param stop_time={1.3*53*30p*(vdd - 2.25)/20u + 5u}
-.tran 5n {stop_time}
+* Use Gear integration, since trapezoidal ringing at long steps upsets the comparator
+.options method=gear
+.tran 10n {stop_time}
 
 .control
 save vout vin battery xdut.fire xdut.code3 xdut.code2 xdut.code1 xdut.code0 i(vbattery)

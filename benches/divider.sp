@@ -1,6 +1,5 @@
 * ilmcap divider bench
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vctl = 1.5
 .param vstep = 0
@@ -40,10 +39,9 @@ Vloadsource loadsource 0 0.3
 Vloadcancel loadcancel 0 0
 
 * Start the string near its divided values, since the poly resistor model can settle on a false operating point
-.nodeset v(xdut.upper1)={0.9073*vctl} v(xdut.upper2)={0.8145*vctl} v(xdut.upper3)={0.7218*vctl} v(xdut.tap0)={0.6290*vctl} v(xdut.tap1)={0.6254*vctl} v(xdut.tap2)={0.6218*vctl} v(xdut.tap3)={0.6181*vctl} v(xdut.tap4)={0.6145*vctl}
+.nodeset v(xdut.tap0)={0.6290*vctl} v(xdut.tap1)={0.6254*vctl} v(xdut.tap2)={0.6218*vctl} v(xdut.tap3)={0.6181*vctl} v(xdut.tap4)={0.6145*vctl}
 + v(xdut.tap5)={0.6109*vctl} v(xdut.tap6)={0.6073*vctl} v(xdut.tap7)={0.6036*vctl} v(xdut.tap8)={0.6000*vctl} v(xdut.tap9)={0.5964*vctl} v(xdut.tap10)={0.5927*vctl} v(xdut.tap11)={0.5891*vctl} v(xdut.tap12)={0.5855*vctl}
-+ v(xdut.tap13)={0.5818*vctl} v(xdut.tap14)={0.5782*vctl} v(xdut.tap15)={0.5746*vctl} v(xdut.lower1)={0.4788*vctl} v(xdut.lower2)={0.3831*vctl} v(xdut.lower3)={0.2873*vctl} v(xdut.lower4)={0.1915*vctl} v(xdut.lower5)={0.0958*vctl}
-+ v(fb)={0.6*vctl}
++ v(xdut.tap13)={0.5818*vctl} v(xdut.tap14)={0.5782*vctl} v(xdut.tap15)={0.5746*vctl} v(xdut.lower)={0.4788*vctl} v(fb)={0.6*vctl}
 
 .control
 set num_threads=1

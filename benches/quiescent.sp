@@ -22,17 +22,30 @@ rfloor2 floor2 0 10k
 rfloor1 floor1 0 10k
 rfloor0 floor0 0 10k
 
-* Start regulated, with the sequencer passing through reset
-.ic v(vout)=1.5 v(ready)=0
+* Start regulated
+.ic v(vout)=1.5
+
+* Use Gear integration and a long step, since the clock period is tens of microseconds
+.options method=gear
+.tran 200n 6m
 
 .control
 save vout xdut.fire xdut.code3 xdut.code2 xdut.code1 xdut.code0 i(vbattery)
-tran 10n 8m
+run
 
-* Average over the three pulse intervals after fire 16
+* Count the fires
+let fired = v(xdut.fire) gt 0.75
+let samples = length(fired)
+let later = fired[1,samples-1]
+let earlier = fired[0,samples-2]
+let rising = (later - earlier) gt 0.5
+let fires = mean(rising)*length(rising)
+let first = fires - 3
+
+* Average over the last three whole pulse intervals
 let code = 8*v(xdut.code3) + 4*v(xdut.code2) + 2*v(xdut.code1) + v(xdut.code0)
-meas tran t_first when v(xdut.fire)=0.75 rise=16
-meas tran t_last when v(xdut.fire)=0.75 rise=19
+meas tran t_first when v(xdut.fire)=0.75 rise=$&first
+meas tran t_last when v(xdut.fire)=0.75 rise=LAST
 meas tran iin_mean avg i(vbattery) from=t_first to=t_last
 meas tran code_high max code from=t_first to=t_last
 let iin = -1e9*iin_mean
@@ -41,5 +54,6 @@ let highest = floor(code_high + 0.5)
 echo "iin_na = $&iin"
 echo "interval_us = $&interval"
 echo "code_highest = $&highest"
+echo "fires = $&fires"
 .endc
 .end

@@ -2,6 +2,7 @@
 
 * supplies
 Vin vin 0 {vdd}
+Vhalf vhalf 0 {vdd/2}
 Vo146 vo146 0 1.46
 
 * phase 1 on, 10 uA drawn from each flying capacitor node
@@ -28,14 +29,33 @@ Vo15 vo15 0 1.5
 Xrd vinr vo15 0 vinr vo15 vinr vo15 0 0 vinr rdyrdhv rdyrd power_stage
 
 * slow output ramp for the ready thresholds
-Vhalf vhalf 0 {vdd/2}
-Vramp vramp 0 PWL(0 1.0 20m 1.6 40m 1.0)
+Vramp vramp 0 PWL(0 1.0 8m 1.6 24m 0.8)
 Xrp vin vramp 0 vin vramp vin vramp 0 0 vin rdyrphv rdyrp power_stage
+
+* output steps across both thresholds for the reaction times
+Vstep vstep 0 PWL(0 1.0 2m 1.0 2.001m 1.5 6m 1.5 6.001m 1.0)
+Xsp vin vstep 0 vin vstep vin vstep 0 0 vin rdysphv rdysp power_stage
+
+* Bring the output up first with the input too low for ready, then ramp the
+* input. An output charged before the input arrives can power the latch up set.
+Vinup vinup 0 PWL(0 2.0 1.5m 2.0 12m 3.4)
+Vo145 vo145 0 PWL(0 0 1m 1.45)
+Vo16 vo16 0 PWL(0 0 1m 1.6)
+Xh145 vinup vo145 0 vinup vo145 vinup vo145 0 0 vinup rdyh145hv rdyh145 power_stage
+Xh16 vinup vo16 0 vinup vo16 vinup vo16 0 0 vinup rdyh16hv rdyh16 power_stage
+
+* battery connected at t = 0, output free with a 10 uA load until the hand-over
+Vinsu vinsu 0 PWL(0 0 20u {vdd})
+Xsu vinsu vosu 0 vinsu vosu vinsu vosu 0 0 vinsu rdysuhv rdysu power_stage
+Iload vosu 0 PWL(0 10u 100u 10u 110u 0)
 
 .control
 set num_threads=1
 save v(vin) v(vo146) v(xp1.c1t) v(xp1.c1b) v(xp1.c2t) v(xp1.c2b) v(xp2.c1b) v(xp2.c2b) v(xp2.c2t)
-+ v(vhalf) v(vramp) v(rdyrphv) i(vo12) i(vinr) @m.xrd.xup.msky130_fd_pr__pfet_g5v0d10v5[id] v(rdyrd) v(rdyrdhv) v(rdysthv)
++ v(vhalf) v(vramp) v(rdyrphv) i(vo12) i(vinr) @m.xrd.xup.msky130_fd_pr__pfet_g5v0d10v5[id]
++ v(vstep) v(rdysphv) v(vinup) v(rdyh145hv) v(rdyh16hv) v(vinsu) v(vosu) v(rdysuhv) v(rdysthv)
+
+* switch resistance
 op
 let r1 = (v(vin) - v(xp1.c1t))/10u
 let r2 = (v(vo146) - v(xp1.c1b))/10u
@@ -56,20 +76,62 @@ let tau2 = (r5 + r6 + r7)*5e-12*1e9
 echo "tau1_ns = $&tau1"
 echo "tau2_ns = $&tau2"
 
-* start-up path off, detector current
+* path leakage and detector supply while ready
 let ilk = abs(@m.xrd.xup.msky130_fd_pr__pfet_g5v0d10v5[id])*1e9
 echo "ileak_na = $&ilk"
 let idet = -i(vinr)*1e9
 echo "idet_na = $&idet"
 
-* thresholds from the slow ramp
-tran 10u 40m
-meas tran ready_rise_v find v(vramp) when v(rdyrphv)=v(vhalf) rise=1
-meas tran ready_fall_v find v(vramp) when v(rdyrphv)=v(vhalf) fall=1
+* hand-over after a battery connection, on a fine step
+tran 0.1u 200u
+let upsu = (time gt 20u)*(v(rdysuhv) gt v(vhalf))
+let tsu = vecmin(time*upsu + 1*(1 - upsu))
+let startup_ready_us = tsu*1e6
+echo "startup_ready_us = $&startup_ready_us"
+let before = time lt tsu
+let vsu = vecmax(v(vosu)*before)
+let handover_v = vsu
+echo "handover_v = $&handover_v"
+
+tran 10u 24m
+
+* Find every edge from the first sample past a given time, so that a missing
+* edge prints an out-of-range value instead of voiding the run.
+let up = v(rdyrphv) gt v(vhalf)
+let risepart = (time lt 8m)*up
+let rise = vecmin(v(vramp)*risepart + 9*(1 - risepart))
+let ready_rise_v = rise
 echo "ready_rise_v = $&ready_rise_v"
+let fallpart = (time gt 8m)*up
+let fall = vecmin(v(vramp)*fallpart + 9*(1 - fallpart))
+let ready_fall_v = fall
+if ready_fall_v gt 8
+  let ready_fall_v = 9
+end
 echo "ready_fall_v = $&ready_fall_v"
+
+* reaction time to the output steps
+let upstep = (time gt 2m)*(v(rdysphv) gt v(vhalf))
+let trise = vecmin(time*upstep + 1*(1 - upstep))
+let ready_rise_us = (trise - 2m)*1e6
+echo "ready_rise_us = $&ready_rise_us"
+let downstep = (time gt 6m)*(v(rdysphv) lt v(vhalf))
+let tfall = vecmin(time*downstep + 1*(1 - downstep))
+let ready_fall_us = (tfall - 6m)*1e6
+echo "ready_fall_us = $&ready_fall_us"
+
+* input needed for ready against 1.5 vout + 0.3 V
+let up145 = (time gt 1.5m)*(v(rdyh145hv) gt v(vinup)/2)
+let vin145 = vecmin(v(vinup)*up145 + 9*(1 - up145))
+let up16 = (time gt 1.5m)*(v(rdyh16hv) gt v(vinup)/2)
+let vin16 = vecmin(v(vinup)*up16 + 9*(1 - up16))
+let margin145 = vin145 - 2.475
+let margin16 = vin16 - 2.7
+echo "ready_vin_margin_1v45_v = $&margin145"
+echo "ready_vin_margin_1v6_v = $&margin16"
+
+* start-up current
 meas tran istart find i(vo12) at=2m
-meas tran startready max v(rdysthv) from=0 to=2m
 let ist = istart*1e6
 echo "istart_ua = $&ist"
 .endc

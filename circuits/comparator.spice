@@ -5,24 +5,24 @@
 * Clock buffers
 * clkn leads clkb by one stage, so the output gate closes before evaluation starts and opens before reset starts.
 Xclk1n clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: minimum, keeps the oscillator's load near 2 fF
-Xclk1p clkn clk vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W 0.84: twice the NMOS for a balanced threshold
+* W 0.42: minimum, 2.3 kohm at 954 ohm um (nfet_01v8 typical table, L 0.15), keeps the oscillator's load near 2 fF
+Xclk1p clkn clk vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* L 0.25: off 1.7 pA/um at fast_hot against 22 nA/um at L 0.15 (pfet_01v8 sweep between the table's L 0.15 and L 0.5 rows), clkn rises only at reset
 Xclk2n clkb clkn vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-* W 0.63: drives the tail and five reset gates, about 6 fF, in under 1 ns at slow_cold
-Xclk2p clkb clkn vout vout sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* W 1.26: rising edge of clkb starts the decision
+* W 0.63: 1.5 kohm at 954 ohm um (nfet_01v8 typical table, L 0.15) drives the tail and five reset gates, about 6 fF, in under 1 ns
+Xclk2p clkb clkn vout vout sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* L 0.18: off 0.79 nA/um at fast_hot, 28 times below L 0.15, with 79% of its drive (pfet_01v8 sweep, 4428 ohm um at L 0.15 in the typical table), starts the decision
 
 * Reference decoupling
 * The reference input carries the same capacitance as the divider tap, so both inputs see the same residual kickback whatever the source impedance of vref.
 Xrefcap inp vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-* 4 pF: equal to the divider's ratio capacitors at fb
+* 4 pF at 2 fF/um2: equal to the divider's ratio capacitors at fb
 
 * Kickback cancel clock
-Xclkkn clkk clkn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W 0.84: refills the cancel channels as fast as the pair empties at reset
-Xclkkp clkk clkn vout vout sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* W 1.26: empties the cancel channels as fast as the pair fills, peak kickback lowest between 0.84 and 1.68
+Xclkkn clkk clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 0.42: 2.3 kohm at 954 ohm um (nfet_01v8 typical table, L 0.15), lets clkk fall with the pair's reset and not ahead of it
+Xclkkp clkk clkn vout vout sky130_fd_pr__pfet_01v8 w=1.15 l=0.18 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+* W 1.15 L 0.18: fills the cancel channels as fast as the pair fills, peak kickback lowest between 1.0 and 1.2 (pfet_01v8 sweep, off 0.79 nA/um at fast_hot)
 
 * Kickback cancel channels
 * Each input also drives the gate of a device the size of the pair, with its source and drain on clkk. Its channel empties as the pair's fills, so the charge drawn from the divider tap at each edge nearly cancels.
@@ -33,89 +33,90 @@ Xcanceln clkk inn clkk vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 
 
 * Tail and input pair
 Xtail tail clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W 1: pulls the common source below 0.2 V in about 1 ns
+* W 1: 0.9 kohm at slow_cold, 884 ohm um (nfet_01v8 table, L 0.15), pulls the common source to 23 mV in about 1 ns
 Xinp dinp inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* WL 4 um2: pair offset sigma 2.4 mV from the nfet_01v8 Vth matching of 3.36 mV um, larger costs kickback and energy
+* WL 4 um2: offset sigma 2.4 mV from the nfet_01v8 Vth matching of 3.36 mV um, gm/ID 6.2 at 5.8 uA/um at the decision (nfet_01v8 typical table, L 2)
 Xinn dinn inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* WL 4 um2: pair offset sigma 2.4 mV from the nfet_01v8 Vth matching of 3.36 mV um, larger costs kickback and energy
-Xresett tail clkb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: lifts the common source to vout in reset, so the pair empties its channel at the edge, not by subthreshold drift
+* WL 4 um2: offset sigma 2.4 mV from the nfet_01v8 Vth matching of 3.36 mV um, gm/ID 6.2 at 5.8 uA/um at the decision (nfet_01v8 typical table, L 2)
+Xresett tail clkb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L 0.25: off 1.7 pA/um at fast_hot (pfet_01v8 sweep), lifts the common source to vout in reset so the pair empties its channel at the edge
 
 * Cross-coupled latch
 Xlatchna outa outb dinp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 0.5: Vth sigma 4.7 mV, divided by the pair gain at the input
+* L 0.5: Vth 0.570 V at typical (nfet_01v8 table, L 0.5), sigma 4.7 mV, divided by the pair gain at the input
 Xlatchnb outb outa dinn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 0.5: Vth sigma 4.7 mV, divided by the pair gain at the input
+* L 0.5: Vth 0.570 V at typical (nfet_01v8 table, L 0.5), sigma 4.7 mV, divided by the pair gain at the input
 Xlatchpa outa outb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 0.5: Vth sigma 8.3 mV, acts only once the outputs have split
+* L 0.5: off 0.46 pA/um at fast_hot (pfet_01v8 table, L 0.5), sigma 8.3 mV, acts only once the outputs have split
 Xlatchpb outb outa vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 0.5: Vth sigma 8.3 mV, acts only once the outputs have split
+* L 0.5: off 0.46 pA/um at fast_hot (pfet_01v8 table, L 0.5), sigma 8.3 mV, acts only once the outputs have split
 
 * Reset switches
-Xresetoa outa clkb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: restores 10 fF in under 10 ns at slow_cold, half a period at 6 MHz is 83 ns
-Xresetob outb clkb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: restores 10 fF in under 10 ns at slow_cold
-Xresetda dinp clkb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: precharges the pair drains so that no stale charge sets the next decision
-Xresetdb dinn clkb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: precharges the pair drains so that no stale charge sets the next decision
+Xresetoa outa clkb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 0.42 L 0.25: 4.5 uA/um at 1.15 V and slow_cold restores 10 fF in about 6 ns, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
+Xresetob outb clkb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 0.42 L 0.25: 4.5 uA/um at 1.15 V and slow_cold restores 10 fF in about 6 ns, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
+Xresetda dinp clkb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 0.42 L 0.25: precharges the pair drains so that no stale charge sets the next decision, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
+Xresetdb dinn clkb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 0.42 L 0.25: precharges the pair drains so that no stale charge sets the next decision, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
 
 * Output inverters, equal loads on both sides
 * Both latch nodes dip to about 0.7 V before a close decision splits them. Low-threshold inverters keep that dip from showing as a short fire.
 Xinvan deca outa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* lvt W 0.84: threshold near 0.45 V, below the common-mode dip of the latch on a close decision
+* lvt W 0.84: threshold 0.527 V at typical and 0.436 V at fast_hot (nfet_01v8_lvt table, L 0.15), below the common-mode dip of the latch
 Xinvap deca outa vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42 L 0.5: weak pull-up keeps the threshold low
+* W 0.42 L 0.5: 15.1 kohm um at typical (pfet_01v8 table, L 0.5), a weak pull-up keeps the threshold low
 Xinvbn decb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* lvt W 0.84: mirror of the fire side
+* lvt W 0.84: mirror of the fire side (nfet_01v8_lvt table, L 0.15)
 Xinvbp decb outb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42 L 0.5: mirror of the fire side
+* W 0.42 L 0.5: mirror of the fire side (pfet_01v8 table, L 0.5)
 
 * Set-reset latch, NOR pair
 * held is set by deca and cleared by decb, and keeps the decision while both are low in reset.
+* The operating point can leave held in either state or between them, since a latch that keeps a decision through clk low has no single DC solution. The first rising edge of clk sets it, and a supply ramp from zero brings it up set at every corner, which is right while vout is low.
 Xsrq1n held decb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: minimum, static logic
+* W 0.42: minimum, off 28 pA/um at fast_hot (nfet_01v8 table, L 0.15)
 Xsrq2n held heldn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: minimum, static logic
-Xsrq1p heldp decb vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W 0.84: series pair of the NOR
-Xsrq2p held heldn heldp vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W 0.84: series pair of the NOR
+* W 0.42: minimum, off 28 pA/um at fast_hot (nfet_01v8 table, L 0.15)
+Xsrq1p heldp decb vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W 0.5 L 0.25: series pair of the NOR, off 1.7 pA/um at fast_hot (pfet_01v8 sweep), gate area of a W 0.84 L 0.15 device on decb
+Xsrq2p held heldn heldp vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* W 0.84 L 0.25: series pair of the NOR, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
 Xsrn1n heldn deca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: minimum, static logic
+* W 0.42: minimum, off 28 pA/um at fast_hot (nfet_01v8 table, L 0.15)
 Xsrn2n heldn held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: minimum, static logic
-Xsrn1p heldnp deca vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W 0.84: series pair of the NOR
-Xsrn2p heldn held heldnp vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W 0.84: series pair of the NOR
+* W 0.42: minimum, off 28 pA/um at fast_hot (nfet_01v8 table, L 0.15)
+Xsrn1p heldnp deca vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W 0.5 L 0.25: series pair of the NOR, off 1.7 pA/um at fast_hot (pfet_01v8 sweep), keeps the load on deca, which only the weak inverter pull-up lifts
+Xsrn2p heldn held heldnp vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* W 0.84 L 0.25: series pair of the NOR, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
 
 * Dummy load on decb
 Xdummyn decbload decb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: matches the output gate's input on deca
-Xdummyp decbload decb vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W 0.84: matches the output gate's input on deca
+* W 0.42: matches the output gate's input on deca (nfet_01v8 table, L 0.15)
+Xdummyp decbload decb vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W 0.5 L 0.25: matches the output gate's input on deca (pfet_01v8 sweep)
 
 * Output gate, firen = not (deca or (held and clkn))
 * While clk is high fire follows deca, which is low until the decision. While clk is low fire shows the held decision.
 Xaoin1 firen deca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: minimum, drives one inverter
+* W 0.42: minimum, 2.3 kohm at 954 ohm um (nfet_01v8 typical table, L 0.15) drives one inverter
 Xaoin2 firen held aoimid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: series pair of the AND branch, static timing
+* W 0.42: series pair of the AND branch, static timing (nfet_01v8 table, L 0.15)
 Xaoin3 aoimid clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42: series pair of the AND branch, static timing
-Xaoip1 aoitop deca vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W 0.84: drives only the output stage
-Xaoip2 firen held aoitop vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W 0.84: drives only the output stage
-Xaoip3 firen clkn aoitop vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W 0.84: drives only the output stage
+* W 0.42: series pair of the AND branch, static timing (nfet_01v8 table, L 0.15)
+Xaoip1 aoitop deca vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W 0.5 L 0.25: keeps the load on deca, lifts firen only at reset, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
+Xaoip2 firen held aoitop vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* W 0.84 L 0.25: drives only the output stage, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
+Xaoip3 firen clkn aoitop vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* W 0.84 L 0.25: drives only the output stage, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
 
 * Output driver
 Xdrvn fire firen vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-* W 0.65: drives a driver input and a standard-cell input, about 8 fF, in 1 ns at slow_cold
-Xdrvp fire firen vout vout sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* W 1.3: matches the NMOS edge
+* W 0.65: 1.8 kohm at fast_hot, 1196 ohm um (nfet_01v8 table, L 0.15), drives a driver input and a standard-cell input, about 8 fF, in 1 ns
+Xdrvp fire firen vout vout sky130_fd_pr__pfet_01v8 w=1.3 l=0.18 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* L 0.18: off 0.79 nA/um at fast_hot with 79% of the drive of L 0.15 (pfet_01v8 sweep), the rising edge of fire ends the decision
 
 .ends comparator

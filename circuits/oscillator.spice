@@ -3,173 +3,232 @@
 .subckt oscillator vout vss ibias c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 clk
 
 * Bias input
-* W 4 L 8: four units of 2.5 nA, Vgs about 0.45 V typical (nfet_01v8 sweep)
+* W 4 L 8: 10 nA at 2.5 nA/um, Vgs 0.41 V, gm/ID 25 (nfet_01v8 typical table, L 4 is its longest)
 Xnbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 pF: a bit that switches moves the bias gate by under 1 mV, as gm is only 0.25 uS at 10 nA and gm/ID 25 (nfet_01v8 typical table, L 4)
+Xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * Code-scaled reference
-* W 1 L 8: one unit, 2.5 nA reference at codes 0 to 7
+* W 1 L 8: one unit, 2.5 nA at every code, 2.5 nA/um at Vgs 0.41 V (nfet_01v8 typical table, L 4)
 Xnref pk ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W 1 L 8: 1 unit, 8 um2 per unit for about 3% mirror mismatch
-Xnbit0 pk ibias mbit0 vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum, carries at most 20 nA
-Xnsel0 mbit0 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 2 L 8: 2 units, 8 um2 per unit for about 3% mirror mismatch
-Xnbit1 pk ibias mbit1 vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* minimum, carries at most 20 nA
-Xnsel1 mbit1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 4 L 8: 4 units, 8 um2 per unit for about 3% mirror mismatch
-Xnbit2 pk ibias mbit2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* minimum, carries at most 20 nA
-Xnsel2 mbit2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 8 L 8: 8 units, 8 um2 per unit for about 3% mirror mismatch
-Xnbit3 pk ibias mbit3 vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* minimum, carries at most 20 nA
-Xnsel3 mbit3 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.5 L 2 lvt: Vsg 0.3 V at 2.5 nA typical, 0.55 V slow_cold (pfet_01v8_lvt sweep)
+
+* First mirror bit
+* Switch it at both drain and source. A source switch alone lets the branch
+* tail on for microseconds while its source node charges, and a drain switch
+* alone brings the drain up from ground and pulls pk down at turn-on.
+* W 1 L 8: one unit, 8 um2 per unit for about 3% mismatch at gm/ID 25 (nfet_01v8 typical table, L 4)
+Xnbit0 mbit0 ibias sbit0 vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
+Xndrain0 pk m0 mbit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
+Xnsource0 sbit0 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Steered mirror bits
+* From code 8 up the idle bits run into a dummy diode at the reference's
+* voltage instead of stopping. Their drains then barely move when a bit
+* changes side, so neither the reference nor the bias gate gets a kick.
+* Below code 8, m0 opens their sources too, and they draw nothing.
+* W 0.5 L 2 lvt: as the reference diode, Vsg 0.33 V at 5 nA/um (pfet_01v8_lvt typical table, L 2)
+Xpdump dump dump vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
+Xpm0inv m0n m0 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 28 pA/um off at fast_hot (nfet_01v8 fast_hot table, L 0.15)
+Xnm0inv m0n m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 2 L 8: 2 units, 8 um2 per unit for about 3% mismatch at gm/ID 25 (nfet_01v8 typical table, L 4)
+Xnbit1 mbit1 ibias sbit1 vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
+Xnsource1 sbit1 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
+Xnsteer1 pk m1 mbit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
+Xndump1 dump idle1 mbit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
+Xpidlea1 idlep1 m1 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
+Xpidleb1 idle1 m0n idlep1 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 28 pA/um off at fast_hot (nfet_01v8 fast_hot table, L 0.15)
+Xnidlea1 idle1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 28 pA/um off at fast_hot (nfet_01v8 fast_hot table, L 0.15)
+Xnidleb1 idle1 m0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 4 L 8: 4 units, 8 um2 per unit for about 3% mismatch at gm/ID 25 (nfet_01v8 typical table, L 4)
+Xnbit2 mbit2 ibias sbit2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
+Xnsource2 sbit2 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
+Xnsteer2 pk m2 mbit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
+Xndump2 dump idle2 mbit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
+Xpidlea2 idlep2 m2 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
+Xpidleb2 idle2 m0n idlep2 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 28 pA/um off at fast_hot (nfet_01v8 fast_hot table, L 0.15)
+Xnidlea2 idle2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 28 pA/um off at fast_hot (nfet_01v8 fast_hot table, L 0.15)
+Xnidleb2 idle2 m0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 8 L 8: 8 units, 8 um2 per unit for about 3% mismatch at gm/ID 25 (nfet_01v8 typical table, L 4)
+Xnbit3 mbit3 ibias sbit3 vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
+Xnsource3 sbit3 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
+Xnsteer3 pk m3 mbit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
+Xndump3 dump idle3 mbit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
+Xpidlea3 idlep3 m3 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
+Xpidleb3 idle3 m0n idlep3 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 28 pA/um off at fast_hot (nfet_01v8 fast_hot table, L 0.15)
+Xnidlea3 idle3 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 28 pA/um off at fast_hot (nfet_01v8 fast_hot table, L 0.15)
+Xnidleb3 idle3 m0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Reference diodes
+* W 0.5 L 2 lvt: 2.5 nA at 5 nA/um, Vsg 0.33 V typical and 0.56 V slow_cold, gm/ID 20 (pfet_01v8_lvt tables, L 2)
 Xpref pk pk vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* W 0.5 L 2 lvt: one unit, copies the reference to the discharge side
+* W 0.5 L 2 lvt: one unit, copies the reference to the discharge side (pfet_01v8_lvt typical table, L 2)
 Xpnref nk pk vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* W 0.5 L 2: one unit, short so the discharge device stays small
+* W 0.5 L 2: 5 nA/um, Vgs 0.43 V, gm/ID 25 (nfet_01v8 typical table, L 2)
 Xnkdiode nk nk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Ramp current
-* minimum, switches the source so the ramp sees no charge sharing
+* minimum, about 26 kohm at Vsg 1.5 V between the L 0.15 and L 0.5 rows (pfet_01v8 typical summary), 4 mV at 160 nA
 Xpdir psrc a vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 2 L 2 lvt: four units, 10 nA to 160 nA, small gate for little channel charge
+* W 2 L 2 lvt: four units, 5 nA/um at codes 0 to 7 and 80 nA/um at code 11, Vsg 0.33 to 0.49 V (pfet_01v8_lvt typical table, L 2)
 Xpramp ramp pk psrc vout sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* minimum, switches the source
+* minimum, 2.3 kohm at Vgs 1.5 V (nfet_01v8 typical summary, L 0.15)
 Xndir nsrc a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 2 L 2: four units, small gate for little channel charge
+* W 2 L 2: four units, 80 nA/um at code 11, Vgs 0.54 V (nfet_01v8 typical table, L 2)
 Xnramp ramp nk nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Starved Schmitt trigger
-* W 1 L 2 lvt: two units, 5 nA at codes 0 to 7, 80 nA at code 11
+* W 1 L 2 lvt: two units, 5 nA at codes 0 to 7 and 80 nA at code 11 (pfet_01v8_lvt typical table, L 2)
 Xptop st pk vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W 1 L 2: two units
+* W 1 L 2: two units, gm/ID 25 at 5 nA/um (nfet_01v8 typical table, L 2)
 Xnbot sb nk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* small input, little ramp load
+* small input, little ramp load, Vth between 0.70 V at L 0.15 and 0.96 V at L 0.5 (pfet_01v8 typical summary)
 Xpin1 y ramp st vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt: switches at lower overdrive, so less overshoot at code 11
+* lvt: Vth 0.29 V (pfet_01v8_lvt typical summary, L 0.35) switches at lower overdrive, so less overshoot at code 11
 Xpin2 sch ramp y vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* diode drop, raises the lower threshold to about 0.45 V
+* diode drop of about 0.9 V (pfet_01v8 typical summary) raises the lower threshold to about 0.45 V
 Xpdrop vss vss yd vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, hysteresis feedback
+* minimum, hysteresis feedback (pfet_01v8 typical summary, Vth 0.70 to 0.96 V)
 Xpfb yd sch y vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* small input
+* small input, Vth 0.61 V (nfet_01v8 typical summary, L 0.15)
 Xnin1 x ramp sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt: switches at lower overdrive, so less overshoot at code 11
+* lvt: Vth 0.53 V (nfet_01v8_lvt typical summary, L 0.15) switches at lower overdrive, so less overshoot at code 11
 Xnin2 sch ramp x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* diode drop, lowers the upper threshold to about 1.15 V
+* diode drop, Vth 0.61 V (nfet_01v8 typical summary, L 0.15), lowers the upper threshold to about 1.15 V
 Xndrop vout vout xd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, hysteresis feedback
+* minimum, hysteresis feedback, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
 Xnfb xd sch x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Output chain
-* L 0.35: short PMOS leaks nanoamperes at fast_hot
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpinv1 a sch vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, light load on the Schmitt output
+* minimum, light load on the Schmitt output, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
 Xninv1 a sch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 0.35: short PMOS leaks nanoamperes at fast_hot
+* W 0.84 L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpinv2 b a vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* minimum
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
 Xninv2 b a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 3: clock edge of about 1 ns into 45 fF
+* W 3: about 3.7 kohm from 11 kohm um between the L 0.15 and L 0.5 rows (pfet_01v8 typical summary), edge under 1 ns into 45 fF
 Xpinv4 clk b vout vout sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* W 1.5: clock edge of about 1 ns into 45 fF
+* W 1.5: 640 ohm from 954 ohm um (nfet_01v8 typical summary, L 0.15), edge under 1 ns into 45 fF
 Xninv4 clk b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Hold level for idle capacitor bits
-* same type as the Schmitt inputs, so vmid sits inside the band
+* same type as the Schmitt inputs, so vmid sits inside the band (pfet_01v8 typical summary, Vth 0.70 to 0.96 V)
 Xpmid vmid vmid vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* same type as the Schmitt inputs
+* same type as the Schmitt inputs, Vth 0.61 V (nfet_01v8 typical summary, L 0.15)
 Xnmid vmid vmid vmsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.5 L 8: 1.25 nA
-Xnmidbias vmsrc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W 0.42 L 16: about 0.5 nA, W/L 0.026 against 0.125 for the 2.5 nA unit at 0.41 V (nfet_01v8 typical table, L 4)
+Xnmidbias vmsrc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Capacitor bank
-* 5 fF: one unit less about 17 fF of ramp node parasitics
-Xcbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.431 l=1.431
-* minimum
+* 4.2 fF: one unit less about 17 fF of ramp node parasitics, trimmed for code 11 at fast_hot
+Xcbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv0 cn0 c0 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
 Xncinv0 cn0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt: stays on at mid-ramp at slow_cold
+* lvt: Vth 0.63 V at slow_cold (nfet_01v8_lvt slow_cold summary, L 0.15) stays on at mid-ramp
 Xncon0 ramp c0 ctop0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt L 0.5: stays on at slow_cold, leaks little when off at fast_hot
+* lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
 Xpcon0 ramp cn0 ctop0 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, holds an idle bit inside the hysteresis band
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold0 ctop0 cn0 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1 unit of 22 fF
 Xcbit0 ctop0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
-* minimum
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv1 cn1 c1 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
 Xncinv1 cn1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt: stays on at mid-ramp at slow_cold
+* lvt: Vth 0.63 V at slow_cold (nfet_01v8_lvt slow_cold summary, L 0.15) stays on at mid-ramp
 Xncon1 ramp c1 ctop1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt L 0.5: stays on at slow_cold, leaks little when off at fast_hot
+* lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
 Xpcon1 ramp cn1 ctop1 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, holds an idle bit inside the hysteresis band
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold1 ctop1 cn1 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 2 units of 22 fF
 Xcbit1 ctop1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=5.151
-* minimum
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv2 cn2 c2 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
 Xncinv2 cn2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt: stays on at mid-ramp at slow_cold
+* lvt: Vth 0.63 V at slow_cold (nfet_01v8_lvt slow_cold summary, L 0.15) stays on at mid-ramp
 Xncon2 ramp c2 ctop2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt L 0.5: stays on at slow_cold, leaks little when off at fast_hot
+* lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
 Xpcon2 ramp cn2 ctop2 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, holds an idle bit inside the hysteresis band
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold2 ctop2 cn2 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 4 units of 22 fF
 Xcbit2 ctop2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=10.452
-* minimum
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv3 cn3 c3 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
 Xncinv3 cn3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt: stays on at mid-ramp at slow_cold
+* lvt: Vth 0.63 V at slow_cold (nfet_01v8_lvt slow_cold summary, L 0.15) stays on at mid-ramp
 Xncon3 ramp c3 ctop3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt L 0.5: stays on at slow_cold, leaks little when off at fast_hot
+* lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
 Xpcon3 ramp cn3 ctop3 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, holds an idle bit inside the hysteresis band
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold3 ctop3 cn3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 8 units of 22 fF
 Xcbit3 ctop3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=21.055
-* minimum
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv4 cn4 c4 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
 Xncinv4 cn4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt: stays on at mid-ramp at slow_cold
+* lvt: Vth 0.63 V at slow_cold (nfet_01v8_lvt slow_cold summary, L 0.15) stays on at mid-ramp
 Xncon4 ramp c4 ctop4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt L 0.5: stays on at slow_cold, leaks little when off at fast_hot
+* lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
 Xpcon4 ramp cn4 ctop4 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, holds an idle bit inside the hysteresis band
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold4 ctop4 cn4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 16 units of 22 fF
 Xcbit4 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=42.260
-* minimum
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv5 cn5 c5 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
 Xncinv5 cn5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt: stays on at mid-ramp at slow_cold
+* lvt: Vth 0.63 V at slow_cold (nfet_01v8_lvt slow_cold summary, L 0.15) stays on at mid-ramp
 Xncon5 ramp c5 ctop5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt L 0.5: stays on at slow_cold, leaks little when off at fast_hot
+* lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
 Xpcon5 ramp cn5 ctop5 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, holds an idle bit inside the hysteresis band
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold5 ctop5 cn5 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 32 units of 22 fF
 Xcbit5 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=84.669
-* minimum
+* L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv6 cn6 c6 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
 Xncinv6 cn6 c6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt: stays on at mid-ramp at slow_cold
+* lvt: Vth 0.63 V at slow_cold (nfet_01v8_lvt slow_cold summary, L 0.15) stays on at mid-ramp
 Xncon6 ramp c6 ctop6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt L 0.5: stays on at slow_cold, leaks little when off at fast_hot
+* lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
 Xpcon6 ramp cn6 ctop6 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, holds an idle bit inside the hysteresis band
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold6 ctop6 cn6 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 64 units of 22 fF
 Xcbit6 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=169.489

@@ -87,3 +87,41 @@ and says plainly where a row is still open.
      - Capacitor bits for codes 0 to 7 at the 10 nA bias, mirror bits only for codes 8 to 11.
      - efficiency_1u and quiescent at typical, and the oscillator bench's supply current per code
      - RESULT_R9
+   * - D1
+     - Whole-converter runs start from an ``.ic`` of vout with ``ready`` high, so the co-simulated
+       sequencer was never reset and its selects read as zeros.
+     - Serious (every converter figure was void)
+     - The co-simulation top gives the sequencer the reset that start-up gives it, a 1 ns pulse at
+       the start of each run. The product RTL is unchanged.
+     - converter, regulation, quiescent and step benches (code printed per run)
+     - RESULT_D1
+   * - D2
+     - A 20 ns maximum time step gave 107 mV of ripple at 20 µA, typical, against 36 mV with 5 ns
+       or 2 ns, because the oscillator's period is wrong with coarse steps.
+     - Serious (figures depend on the simulator's step)
+     - 5 ns maximum step at 20 µA, longer steps only where the clock period is microseconds.
+     - converter bench at 2, 5, 10 and 20 ns (design notes)
+     - RESULT_D2
+   * - D3
+     - In the converter the oscillator's period lagged each code change by microseconds, so
+       adjacent codes differed by only 1.2 to 1.4 and the loop visited codes 8 to 11.
+     - Serious
+     - The mirror bits switch output branches of a fixed reference, so a code change takes
+       effect within the period.
+     - loop_settles (converter bench), and the code-step run of the oscillator bench
+     - RESULT_D3
+   * - D4
+     - Fixed ratio capacitors on the divider tap settle through the string's 18 MΩ Thevenin
+       resistance, 72 µs at the extreme codes, far from the 5 µs that the tap must meet.
+     - Serious
+     - Trim capacitors switched by the trim bits follow the selected tap, so a vout step reaches
+       fb at once at every code.
+     - the divider bench, settle_us_code0 and settle_us_code15 at slow_cold
+     - RESULT_D4
+   * - D5
+     - The ready detector's zero-Vgs native bias falls about 65 times from typical to slow_cold,
+       so at slow_cold brown-out detection takes milliseconds.
+     - Serious
+     - Extra bias only while not ready, and a separate brown-out sense.
+     - ready_fall_v and ready_fall_us in the switches bench, startup at every corner
+     - RESULT_D5

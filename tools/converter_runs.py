@@ -79,10 +79,14 @@ ibias_source vin ibias {{ibias}}
 
 xdut vin vout 0 vref ibias trim3 trim2 trim1 trim0 floor3 floor2 floor1 floor0 ready ilmcap
 {ties}
+
+* Use Gear integration, since trapezoidal ringing at long steps upsets the comparator
+.options method=gear
 """
 
 
-def converter_deck(header, netlist, top, vin, temp, load, trim, settle_fires, measured_fires, floor=0):
+def converter_deck(header, netlist, top, vin, temp, load, trim, settle_fires, measured_fires, floor=0,
+                   max_step=10e-9):
     """Deck of one converter run, measured over a stated number of fires."""
     last = settle_fires + measured_fires
     stop = 1.3 * (last + 3) * charge_per_fire(vin) / load + 5e-6
@@ -95,7 +99,7 @@ iload vout 0 {load}
 
 .control
 save vout battery xdut.fire xdut.code3 xdut.code2 xdut.code1 xdut.code0 i(vbattery)
-tran 5n {stop:.4g}
+tran {max_step:.3g} {stop:.4g}
 let code = 8*v(xdut.code3) + 4*v(xdut.code2) + 2*v(xdut.code1) + v(xdut.code0)
 meas tran t_first when v(xdut.fire)=0.75 rise={settle_fires}
 meas tran t_last when v(xdut.fire)=0.75 rise={last}
@@ -127,9 +131,9 @@ rload vout 0 {load_ohm}
 {initial}
 
 .control
-save vout xdut.fire xdut.ready
-tran 5n {stop:.4g}
-meas tran vout_end avg v(vout) from={stop - 20e-6:.4g} to={stop:.4g}
+save vout xdut.fire ready
+tran 20n {stop:.4g}
+meas tran vout_end avg v(vout) from={stop - 10e-6:.4g} to={stop:.4g}
 meas tran vout_peak max v(vout)
 echo "run_vout_end = $&vout_end"
 echo "run_vout_peak = $&vout_peak"
@@ -148,7 +152,7 @@ iload vout 0 pwl(0 {light} {step_at:.4g} {light} {step_at + edge:.4g} {heavy})
 
 .control
 save vout xdut.fire
-tran 5n {stop:.4g}
+tran 20n {stop:.4g}
 meas tran vout_before avg v(vout) from={step_at - 20e-6:.4g} to={step_at:.4g}
 meas tran vout_min min v(vout) from={step_at:.4g} to={stop:.4g}
 echo "run_vout_before = $&vout_before"
