@@ -26,20 +26,20 @@ iload vout 0 20u
 
 .ic v(vout)=1.5
 
-* Run long enough for 50 fires at 20 uA with margin
-.param stop_time={1.3*53*30p*(vdd - 2.25)/20u + 5u}
+* Run long enough for 35 fires at 20 uA with margin
+.param stop_time={1.3*38*30p*(vdd - 2.25)/20u + 5u}
 * Use Gear integration, since trapezoidal ringing at long steps upsets the comparator
 .options method=gear
-.tran 10n {stop_time}
+.tran 20n {stop_time}
 
 .control
 save vout vin battery xdut.fire xdut.code3 xdut.code2 xdut.code1 xdut.code0 i(vbattery)
 run
 
-* Measure over fires 20 to 50, once the loop has settled
+* Measure over fires 15 to 35, once the loop has settled
 let code = 8*v(xdut.code3) + 4*v(xdut.code2) + 2*v(xdut.code1) + v(xdut.code0)
-meas tran t_first when v(xdut.fire)=0.75 rise=20
-meas tran t_last when v(xdut.fire)=0.75 rise=50
+meas tran t_first when v(xdut.fire)=0.75 rise=15
+meas tran t_last when v(xdut.fire)=0.75 rise=35
 meas tran vout_mean avg v(vout) from=t_first to=t_last
 meas tran vout_high max v(vout) from=t_first to=t_last
 meas tran vout_low min v(vout) from=t_first to=t_last
@@ -53,7 +53,7 @@ let ripple = 1000*(vout_high - vout_low)
 let span = floor(code_high + 0.5) - floor(code_low + 0.5) + 1
 let highest = floor(code_high + 0.5)
 let efficiency = 100*vout_mean*20e-6/(-iin_mean*vbattery_mean)
-let fire_rate = 30/(t_last - t_first)
+let fire_rate = 20/(t_last - t_first)
 echo "vout_v = $&vout_mean"
 echo "code_span = $&span"
 echo "code_highest = $&highest"

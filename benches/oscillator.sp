@@ -1,6 +1,5 @@
 * ilmcap oscillator bench
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param code=11 vsup=1.5 release=0 vstep=0 tup=1 tdown=2
 .param sel0={(0 < 7 - code) ? vsup : 0} sel1={(1 < 7 - code) ? vsup : 0}

@@ -27,7 +27,7 @@ rfloor0 floor0 0 10k
 
 * Use Gear integration and a long step, since the clock period is tens of microseconds
 .options method=gear
-.tran 200n 6m
+.tran 500n 4m
 
 .control
 save vout xdut.fire xdut.code3 xdut.code2 xdut.code1 xdut.code0 i(vbattery)

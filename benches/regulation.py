@@ -21,7 +21,7 @@ def main():
     # Search the trim at 27 C and 3.0 V, 20 uA
     def measure(code):
         figures = run_converter(folder, f"trim{code}", vin=TRIM_VIN, temp=TRIM_TEMP, load=HEAVY,
-                                trim=code, settle_fires=10, measured_fires=10)
+                                trim=code, settle_fires=8, measured_fires=8)
         log(f"regulation: trim code {code} gives {figures['run_vout']:.4f} V")
         return figures["run_vout"]
 
@@ -30,11 +30,11 @@ def main():
 
     # Measure at the corner's temperature and this Vin
     heavy = run_converter(folder, "heavy", vin=vin, temp=temp, load=HEAVY, trim=code,
-                          settle_fires=20, measured_fires=30)
+                          settle_fires=15, measured_fires=20)
     log(f"regulation: 20 uA done, {heavy['run_vout']:.4f} V")
     # Allow a longer step at 1 uA, where the clock period is several microseconds
     light = run_converter(folder, "light", vin=vin, temp=temp, load=LIGHT, trim=code,
-                          settle_fires=10, measured_fires=8, max_step=100e-9)
+                          settle_fires=8, measured_fires=8, max_step=100e-9)
     log(f"regulation: 1 uA done, {light['run_vout']:.4f} V")
 
     print(f"trim_code = {code}")

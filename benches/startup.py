@@ -28,11 +28,11 @@ def main():
     finals = []
 
     # Ramp Vin from zero in 10 us and 100 us, with each latch started both ways
-    for ramp in (10e-6, 100e-6):
+    for ramp, settle in ((10e-6, 90e-6), (100e-6, 60e-6)):
         for toward_on in (False, True):
             name = f"ramp{ramp * 1e6:.0f}us_{'on' if toward_on else 'off'}"
             figures = run_deck(folder, name, startup_deck, FIGURES, vin=vin, temp=temp, ramp=ramp,
-                               load_ohm=75e3, initial=latch_start(toward_on), settle=40e-6)
+                               load_ohm=75e3, initial=latch_start(toward_on), settle=settle)
             finals.append(figures["run_vout_end"])
             log(f"startup: {name} ends at {figures['run_vout_end']:.4f} V, peak {figures['run_vout_peak']:.4f} V")
 

@@ -73,6 +73,44 @@ Redirects in control blocks
    ``<`` and ``>`` in a ``.control`` expression are read as output redirects. The benches use
    ``lt`` and ``gt``.
 
+Oscillator
+----------
+
+Ramp ran rail to rail
+   With the Schmitt feedback device sourcing straight from vout, the upper threshold sat at about
+   vout, and moving the feedback gates to a later node deadlocked the output at 0.77 V. A
+   diode-drop feedback puts the thresholds at about 0.42 V and 1.15 V.
+
+Ramp jumped at each turn
+   Channel charge from the large source-switched ramp mirror (W 4, L 8) was dumped on the ramp,
+   about 0.15 V at each turn. The ramp devices are W 2, L 2, and ratio matching sits in the bit
+   devices.
+
+Low codes broke at slow_cold
+   Regular-Vt transmission gates on the capacitor bits were subthreshold mid-ramp at slow_cold.
+   The gates are low-Vt, with the PMOS at L 0.5 to hold fast_hot leakage down.
+
+Oscillator bench moved with the time step
+   Low-code frequencies moved by up to 10% between nearly identical netlists with the step at
+   1/100 of a period. The bench caps the step at 1/160 to 1/400 of the expected period.
+
+Mirror bits lagged code changes
+   The L 8 mirror bits were switched at their sources. An opened bit kept conducting for
+   microseconds from its source node (about 140 fF), and a closing bit kicked the 10 nA bias gate
+   by 18 mV, which took about 4 µs to recover. Idle bits are now steered into a dummy diode at the
+   reference's voltage, bit 0 is switched at drain and source, and ibias carries 4 pF. The code-step
+   run of the oscillator bench shows at most 0.75% period error in the first period after a change
+   at typical, and no runt pulse at any corner.
+
+Drain switch alone made a runt pulse
+   With only a drain switch, the off drain fell to 0 V and pulled the reference down 0.3 V at
+   turn-on, giving a 25 ns runt and a −26% period. Steering fixes it.
+
+Bits switched in the ramp branches
+   Switching bits in the ramp branches with a fixed reference was tried. At 5 nA/µm the branches
+   are so wide that charge left on their shared source nodes stole ramp charge, and code 10 ran at
+   1.8 µs instead of 0.63 µs. The approach was dropped.
+
 Comparator and divider
 ----------------------
 

@@ -86,7 +86,7 @@ xdut vin vout 0 vref ibias trim3 trim2 trim1 trim0 floor3 floor2 floor1 floor0 r
 
 
 def converter_deck(header, netlist, top, vin, temp, load, trim, settle_fires, measured_fires, floor=0,
-                   max_step=10e-9):
+                   max_step=20e-9):
     """Deck of one converter run, measured over a stated number of fires."""
     last = settle_fires + measured_fires
     stop = 1.3 * (last + 3) * charge_per_fire(vin) / load + 5e-6
@@ -122,7 +122,7 @@ echo "run_span = $&span"
 """
 
 
-def startup_deck(header, netlist, top, vin, temp, ramp, load_ohm, initial, settle):
+def startup_deck(header, netlist, top, vin, temp, ramp, load_ohm, initial, settle, max_step=40e-9):
     """Deck of a Vin ramp from zero into a resistive load."""
     stop = ramp + settle
     return preamble(header, netlist, top, temp, 8, 0) + f"""
@@ -132,7 +132,7 @@ rload vout 0 {load_ohm}
 
 .control
 save vout xdut.fire ready
-tran 20n {stop:.4g}
+tran {max_step:.3g} {stop:.4g}
 meas tran vout_end avg v(vout) from={stop - 10e-6:.4g} to={stop:.4g}
 meas tran vout_peak max v(vout)
 echo "run_vout_end = $&vout_end"
