@@ -33,13 +33,14 @@ iload vout 0 20u
 .tran 20n {stop_time}
 
 .control
-save vout vin battery xdut.fire xdut.code3 xdut.code2 xdut.code1 xdut.code0 i(vbattery)
+save vout vin battery xdut.g1 xdut.code3 xdut.code2 xdut.code1 xdut.code0 i(vbattery)
 run
 
-* Measure over fires 15 to 35, once the loop has settled
+* Measure over fires 15 to 35, once the loop has settled. Count a fire where S1's gate falls,
+* since short pulses on the comparator's output start no switching cycle.
 let code = 8*v(xdut.code3) + 4*v(xdut.code2) + 2*v(xdut.code1) + v(xdut.code0)
-meas tran t_first when v(xdut.fire)=0.75 rise=15
-meas tran t_last when v(xdut.fire)=0.75 rise=35
+meas tran t_first when v(xdut.g1)=1 fall=15
+meas tran t_last when v(xdut.g1)=1 fall=35
 meas tran vout_mean avg v(vout) from=t_first to=t_last
 meas tran vout_high max v(vout) from=t_first to=t_last
 meas tran vout_low min v(vout) from=t_first to=t_last

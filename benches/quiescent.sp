@@ -30,11 +30,11 @@ rfloor0 floor0 0 10k
 .tran 500n 4m
 
 .control
-save vout xdut.fire xdut.code3 xdut.code2 xdut.code1 xdut.code0 i(vbattery)
+save vout xdut.g1 xdut.code3 xdut.code2 xdut.code1 xdut.code0 i(vbattery)
 run
 
-* Count the fires
-let fired = v(xdut.fire) gt 0.75
+* Count the fires where S1's gate falls
+let fired = v(xdut.g1) lt 1
 let samples = length(fired)
 let later = fired[1,samples-1]
 let earlier = fired[0,samples-2]
@@ -44,8 +44,8 @@ let first = fires - 3
 
 * Average over the last three whole pulse intervals
 let code = 8*v(xdut.code3) + 4*v(xdut.code2) + 2*v(xdut.code1) + v(xdut.code0)
-meas tran t_first when v(xdut.fire)=0.75 rise=$&first
-meas tran t_last when v(xdut.fire)=0.75 rise=LAST
+meas tran t_first when v(xdut.g1)=1 fall=$&first
+meas tran t_last when v(xdut.g1)=1 fall=LAST
 meas tran iin_mean avg i(vbattery) from=t_first to=t_last
 meas tran code_high max code from=t_first to=t_last
 let iin = -1e9*iin_mean

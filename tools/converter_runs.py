@@ -87,7 +87,11 @@ xdut vin vout 0 vref ibias trim3 trim2 trim1 trim0 floor3 floor2 floor1 floor0 r
 
 def converter_deck(header, netlist, top, vin, temp, load, trim, settle_fires, measured_fires, floor=0,
                    max_step=20e-9):
-    """Deck of one converter run, measured over a stated number of fires."""
+    """Deck of one converter run, measured over a stated number of fires.
+
+    A fire is counted where S1's gate falls, so a short pulse on the comparator's output that
+    starts no switching cycle is not counted.
+    """
     last = settle_fires + measured_fires
     stop = 1.3 * (last + 3) * charge_per_fire(vin) / load + 5e-6
     return preamble(header, netlist, top, temp, trim, floor) + f"""
@@ -98,11 +102,11 @@ iload vout 0 {load}
 .ic v(vout)={TARGET_V}
 
 .control
-save vout battery xdut.fire xdut.code3 xdut.code2 xdut.code1 xdut.code0 i(vbattery)
+save vout battery xdut.g1 xdut.code3 xdut.code2 xdut.code1 xdut.code0 i(vbattery)
 tran {max_step:.3g} {stop:.4g}
 let code = 8*v(xdut.code3) + 4*v(xdut.code2) + 2*v(xdut.code1) + v(xdut.code0)
-meas tran t_first when v(xdut.fire)=0.75 rise={settle_fires}
-meas tran t_last when v(xdut.fire)=0.75 rise={last}
+meas tran t_first when v(xdut.g1)=1 fall={settle_fires}
+meas tran t_last when v(xdut.g1)=1 fall={last}
 meas tran vout_mean avg v(vout) from=t_first to=t_last
 meas tran vout_high max v(vout) from=t_first to=t_last
 meas tran vout_low min v(vout) from=t_first to=t_last
