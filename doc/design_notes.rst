@@ -191,3 +191,18 @@ Oscillator did not follow code changes
    where the oscillator bench gives 300 ns and about 1.2 µs. The loop hunted over codes 8 to 11.
    The mirror bits change the current through the reference diodes, whose nanoampere currents take
    microseconds to settle after each code change.
+
+Trapezoidal ringing fired the comparator
+   At 1 µA with trapezoidal integration and a 50 ns step, the comparator's output switched high
+   with the tap 80 mV above the reference, during long clock phases and with no clock edge, while
+   the node voltages alternated from step to step. The output reached 1.64 V. With Gear
+   integration the same run settles at 1.504 V with 19 mV of ripple (typical, 2.7 V). Every
+   whole-converter bench uses Gear integration.
+
+Short pulses on fire started no cycle
+   At 1 µA, typical, 3.0 V, the comparator's ``fire`` output showed pulses of 2 to 56 ns in the
+   low half of the clock, ending at the next rising edge, and 30 pulses in 46 µs started only 6
+   switching cycles. Counting such pulses as fires put the measurement window over a stretch
+   with almost no input current and gave an efficiency of 389%. The benches now count a fire
+   where S1's gate falls. The pulses themselves reach the drivers as partial phase-2 enables, and
+   their cause is still open (signoff/pending).
