@@ -206,3 +206,52 @@ Short pulses on fire started no cycle
    with almost no input current and gave an efficiency of 389%. The benches now count a fire
    where S1's gate falls. The pulses themselves reach the drivers as partial phase-2 enables, and
    their cause is still open (signoff/pending).
+
+CPU time
+--------
+
+The times below are wall times of single ngspice runs inside the sign-off run of 2026-12-22 on
+8 cores, with 8 runs at once, so each is slower than it would be alone. The block benches' times
+are the helpers' single runs at one corner with little else running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a sign-off run
+     - Measured per run
+     - Budget per run
+   * - converter
+     - 3 corners, and once more for the planted fault
+     - about 5 min
+     - 1.5 min
+   * - regulation
+     - 3 corners × 3 Vin
+     - 30 to 45 min (trim runs 2.5 min each, 20 µA run 5 min, 1 µA run 15 to 25 min)
+     - 8 min
+   * - quiescent
+     - 1
+     - over 30 min, not finished
+     - 6 min
+   * - startup
+     - 3
+     - about 20 min (four ramps)
+     - 4 min
+   * - step
+     - 1
+     - over 10 min (two runs)
+     - 3 min
+   * - switches, drivers, comparator, divider, oscillator
+     - 3 corners each
+     - 30 s, 23 s, 50 s, 3 s, 52 s
+     - not budgeted
+
+A whole run takes about 80 minutes on 8 cores, against the plan's 20. The cost per simulated
+microsecond is about 2 to 3 s at 20 µA, set by some 400 BSIM4 devices and a 20 ns maximum step.
+This stands in signoff/pending as ci_time.
+
+Planted fault voided the run
+   The first planted fault swapped the comparator inputs. No switching cycle starts then, so the
+   converter bench's fire-counted measures find nothing and the run is void, which is no catch.
+   The planted fault is now a reversed trim bus, which leaves the loop running with the output
+   about 60 mV low. The converter bench still prints nothing when no cycle starts at all.
