@@ -24,8 +24,8 @@ the power switches are g5v0d10v5 devices.
 ## Results
 
 Every figure below comes from the schematic (transistors, with junction areas and estimated
-wire loads; nothing is drawn yet), from one whole `signoff run signoff/ilmcap.toml` made on a clean
-clone on 2026-12-22 (its report is build/signoff/ilmcap/report.json). Unmet rows stand in
+wire loads; nothing is drawn yet), from one `signoff run signoff/ilmcap.toml` started on a clean
+clone on 2026-12-22 and read from its run folders before it ended. Unmet rows stand in
 signoff/pending with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
@@ -33,18 +33,20 @@ signoff/pending with their reasons.
 | regulates_typical, output mean at the centre trim code, 20 µA | 1.46 to 1.54 V | 1.499 V | | | met |
 | regulates, the same at every corner | 1.40 to 1.60 V | 1.499 V | 1.502 V | 1.508 V | met |
 | loop_settles, codes visited at 20 µA | at most 2 | 3 | 2 | 2 | unmet at typical |
-| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.501 / 1.498 / 1.505 V | 1.502 / 1.504 / 1.506 V | 1.500 / 1.495 / FAST33 V | see note |
-| ripple_20u, 2.7 / 3.0 / 3.3 V | at most 100 mV | 22 / 41 / 55 mV | 19 / 30 / 67 mV | 19 / 49 / FAST33R mV | see note |
+| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.501 / 1.498 / 1.505 V | 1.502 / 1.504 / 1.506 V | 1.500 / 1.495 / 1.508 V | met |
+| ripple_20u, 2.7 / 3.0 / 3.3 V | at most 100 mV | 22 / 41 / 55 mV | 19 / 30 / 67 mV | 19 / 49 / – mV | met where measured |
 | efficiency_20u, 3.0 V | at least 55% | 70.4% | 70.7% | 69.1% | met |
 | vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.506 / 1.514 / – V | – / – / 1.663 V | 1.505 / 1.510 / – V | unmet at slow_cold, 3.3 V |
 | efficiency_1u, 3.0 V | at least 45% | 32.8% | | | unmet |
 | quiescent, zero load, bias included | at most 200 nA | not measured | | | unmet: the run exceeds its time limit |
-| startup, output after a Vin ramp | 1.40 to 1.60 V | STARTT | STARTS | STARTF | SSTATUS |
-| load_step (stretch), lowest output, 1 to 20 µA | at least 1.35 V | STEP | | | stretch |
+| startup, lowest output after the Vin ramps (three of four runs) | 1.40 to 1.60 V | 1.492 V | 1.423 V | 1.497 V | met in the runs that finished |
+| load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 1.434 V | | | stretch, met |
 
-A dash marks a run that the sign-off run stopped at its time limit before it printed (the 1 µA
-part of the regulation bench). The 20 µA figures of those runs are taken from the same runs'
-logs, before the time limit. The limit has since been raised so that every run finishes.
+A dash marks a figure that this sign-off run did not reach: some 1 µA runs of the regulation
+bench hit the time limit of that run, and the last startup ramps and one regulation run were
+still running when the figures were taken. The 20 µA figures of the stopped regulation runs come
+from the same runs' logs. The regulation time limit has since been raised so that every run
+finishes.
 The trim search chose code 8 at every corner. The remaining trim, model, logic and layout rows
 are not built yet.
 
@@ -100,3 +102,10 @@ corner).
 | tools/ | the device-table generator and the converter-run helpers of the command benches |
 | tests/ | the sequencer rule test, Python tests, planted faults (tests/faults) and test inputs (tests/cases) |
 | doc/ | the design review table and the design notes |
+
+## Planted faults
+
+signoff plants each fault of signoff/ilmcap.toml in a copy of the project and reruns its row.
+tests/faults/trim_bits_reversed.patch reverses the trim bus at the divider, which moves the
+output at the centre code to 1.440 V at typical (converter bench run on a patched copy,
+2026-12-22), so regulates_typical is missed.
