@@ -40,7 +40,7 @@ and says plainly where a row is still open.
        1.15 V.
      - startup, every corner, 10 µs and 100 µs ramps (startup bench), and the ready thresholds
        in the switches bench
-     - See startup row in the README. The vin condition is met only to within 0.11 V near vout 1.6 V (switches bench).
+     - Startup ended at 1.423 to 1.505 V in the runs that finished (signoff run, 2026-12-22); the fast_hot bench hit its old 30-minute limit, now 60. The vin condition holds only to within 0.11 V near vout 1.6 V (switches bench).
    * - R4
      - Level-shifter latches are undefined while vout is dead, and at fast_hot a latch at vin/2
        turns S3, S7 and S5 on together.
