@@ -180,7 +180,8 @@ Sequencer stayed unknown after an ``.ic`` start
    unchanged, and the startup bench still resets the sequencer through ``ready``.
 
 Coarse time steps changed the loop
-   With a 20 ns maximum step the converter at 20 µA, typical, showed 107 mV of ripple and an
+   In scratch copies of the converter deck (100 µs each), a 20 ns maximum step at 20 µA, typical,
+   showed 107 mV of ripple and an
    output mean of 1.483 V. With 10 ns it showed 51 mV, and with 5 ns and 2 ns it showed 36 mV and
    1.502 V. The oscillator's starved Schmitt trigger switches slowly, so its period is wrong when
    the step is a large share of the period. Every 20 µA run uses a 5 ns maximum step. Runs at
@@ -195,8 +196,8 @@ Oscillator did not follow code changes
 Trapezoidal ringing fired the comparator
    At 1 µA with trapezoidal integration and a 50 ns step, the comparator's output switched high
    with the tap 80 mV above the reference, during long clock phases and with no clock edge, while
-   the node voltages alternated from step to step. The output reached 1.64 V. With Gear
-   integration the same run settles at 1.504 V with 19 mV of ripple (typical, 2.7 V). Every
+   the node voltages alternated from step to step. The output reached 1.64 V. In a scratch copy of
+   the regulation bench's 1 µA deck with Gear integration, the same run settles at 1.504 V with 19 mV of ripple (typical, 2.7 V). Every
    whole-converter bench uses Gear integration.
 
 Short pulses on fire started no cycle
