@@ -181,9 +181,8 @@ Sequencer stayed unknown after an ``.ic`` start
 
 Coarse time steps changed the loop
    In scratch copies of the converter deck (100 µs each), a 20 ns maximum step at 20 µA, typical,
-   showed 107 mV of ripple and an
-   output mean of 1.483 V. With 10 ns it showed 51 mV, and with 5 ns and 2 ns it showed 36 mV and
-   1.502 V. The oscillator's starved Schmitt trigger switches slowly, so its period is wrong when
+   showed 107 mV of ripple and an output mean of 1.483 V. With 10 ns it showed 51 mV, and with
+   5 ns and 2 ns it showed 36 mV and 1.502 V. The oscillator's starved Schmitt trigger switches slowly, so its period is wrong when
    the step is a large share of the period. Every 20 µA run uses a 5 ns maximum step. Runs at
    1 µA and zero load, where the clock period is microseconds or more, use 25 ns and 100 ns.
 
