@@ -84,11 +84,13 @@ module sequencer (
   end
 
   // Decode capacitor bits for codes 0 to 7 and mirror bits for 8 to 11
+  // Select the slowest clock while in reset. Nothing switches until the output is up, so a
+  // clock at code 11 would only load the start-up path. Code 11 takes over as reset ends.
   always_comb begin
     for (int bit_index = 0; bit_index < 7; bit_index++)
-      cap_select[bit_index] = (code <= 4'd7) && (bit_index < 7 - int'(code));
+      cap_select[bit_index] = !rst_n || ((code <= 4'd7) && (bit_index < 7 - int'(code)));
     for (int bit_index = 0; bit_index < 4; bit_index++)
-      mirror_select[bit_index] = (code >= 4'd8) && (bit_index < int'(code) - 7);
+      mirror_select[bit_index] = rst_n && (code >= 4'd8) && (bit_index < int'(code) - 7);
   end
 
 endmodule

@@ -52,8 +52,9 @@ module sequencer_rule_test;
     // Check reset
     #1 rst_n = 1'b0;
     #2 expect_code("reset sets code 11", 4'd11);
-    expect_selects("code 11 selects", 7'b0000000, 4'b1111);
+    expect_selects("slowest clock in reset", 7'b1111111, 4'b0000);
     #2 rst_n = 1'b1;
+    #1 expect_selects("code 11 selects after reset", 7'b0000000, 4'b1111);
 
     // Step down and hold
     pattern("100");
@@ -94,6 +95,7 @@ module sequencer_rule_test;
     // Reset again mid-run
     rst_n = 1'b0;
     #1 expect_code("reset mid-run sets code 11", 4'd11);
+    expect_selects("slowest clock in reset mid-run", 7'b1111111, 4'b0000);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "sequencer rule test failed");
