@@ -92,6 +92,15 @@ Xsrn1p heldnp deca vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 
 Xsrn2p heldn held heldnp vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * W 0.84 L 0.25: series pair of the NOR, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
 
+* Hold latch storage
+* Each latch node carries 50 fF, so a few fF of charge coupled in while the power stage switches
+* can't move it, and the latch sets in about 5 ns, well inside the 80 ns low half at code 11.
+* Without them the latch flipped by itself in converter runs with time steps of a few ns.
+Xholdcap held vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 25 um2 at 2 fF/um2: 50 fF, 0.11 pJ a decision change at 1.5 V
+Xholdncap heldn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 25 um2 at 2 fF/um2: 50 fF, matches held
+
 * Dummy load on decb
 Xdummyn decbload decb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * W 0.42: matches the output gate's input on deca (nfet_01v8 table, L 0.15)
@@ -118,5 +127,28 @@ Xdrvn fire firen vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as
 * W 0.65: 1.8 kohm at fast_hot, 1196 ohm um (nfet_01v8 table, L 0.15), drives a driver input and a standard-cell input, about 8 fF, in 1 ns
 Xdrvp fire firen vout vout sky130_fd_pr__pfet_01v8 w=1.3 l=0.18 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * L 0.18: off 0.79 nA/um at fast_hot with 79% of the drive of L 0.15 (pfet_01v8 sweep), the rising edge of fire ends the decision
+
+* Wire loads
+* Each net carries 1 fF of local route plus 0.2 fF for each device terminal beyond its second (bodies not counted), and inp and inn (fb) carry none, as they hold 4 pF. The runs of clk and fire to the drivers and the sequencer are loaded in the drivers.
+Cw_clk clk vss 1.0f
+Cw_fire fire vss 1.0f
+Cw_clkn clkn vss 2.2f
+Cw_clkb clkb vss 2.2f
+Cw_clkk clkk vss 1.8f
+Cw_tail tail vss 1.4f
+Cw_dinp dinp vss 1.2f
+Cw_dinn dinn vss 1.2f
+Cw_outa outa vss 2.0f
+Cw_outb outb vss 2.0f
+Cw_deca deca vss 1.8f
+Cw_decb decb vss 1.8f
+Cw_decbload decbload vss 1.0f
+Cw_held held vss 2.0f
+Cw_heldn heldn vss 1.6f
+Cw_heldp heldp vss 1.0f
+Cw_heldnp heldnp vss 1.0f
+Cw_aoimid aoimid vss 1.0f
+Cw_aoitop aoitop vss 1.2f
+Cw_firen firen vss 1.8f
 
 .ends comparator

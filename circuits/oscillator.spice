@@ -16,8 +16,8 @@ Xnref pk ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2
 * Switch it at both drain and source. A source switch alone lets the branch
 * tail on for microseconds while its source node charges, and a drain switch
 * alone brings the drain up from ground and pulls pk down at turn-on.
-* W 1 L 8: one unit, 8 um2 per unit for about 3% mismatch at gm/ID 25 (nfet_01v8 typical table, L 4)
-Xnbit0 mbit0 ibias sbit0 vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 1.08 L 8: one unit and 8%, which holds code 11 above 3 MHz at fast_hot with the wire loads (3.25 MHz, oscillator bench), 8 um2 per unit for about 3% mismatch at gm/ID 25 (nfet_01v8 typical table, L 4)
+Xnbit0 mbit0 ibias sbit0 vss sky130_fd_pr__nfet_01v8 w=1.08 l=8 nf=1 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
 Xndrain0 pk m0 mbit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
@@ -34,8 +34,8 @@ Xpdump dump dump vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 a
 Xpm0inv m0n m0 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 28 pA/um off at fast_hot (nfet_01v8 fast_hot table, L 0.15)
 Xnm0inv m0n m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 2 L 8: 2 units, 8 um2 per unit for about 3% mismatch at gm/ID 25 (nfet_01v8 typical table, L 4)
-Xnbit1 mbit1 ibias sbit1 vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2.16 L 8: 2 units of bit 0 (nfet_01v8 typical table, L 4)
+Xnbit1 mbit1 ibias sbit1 vss sky130_fd_pr__nfet_01v8 w=2.16 l=8 nf=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
 Xnsource1 sbit1 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
@@ -50,8 +50,8 @@ Xpidleb1 idle1 m0n idlep1 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1
 Xnidlea1 idle1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 28 pA/um off at fast_hot (nfet_01v8 fast_hot table, L 0.15)
 Xnidleb1 idle1 m0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 4 L 8: 4 units, 8 um2 per unit for about 3% mismatch at gm/ID 25 (nfet_01v8 typical table, L 4)
-Xnbit2 mbit2 ibias sbit2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W 4.32 L 8: 4 units of bit 0 (nfet_01v8 typical table, L 4)
+Xnbit2 mbit2 ibias sbit2 vss sky130_fd_pr__nfet_01v8 w=4.32 l=8 nf=1 ad=1.2528 as=1.2528 pd=9.22 ps=9.22
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
 Xnsource2 sbit2 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
@@ -66,8 +66,8 @@ Xpidleb2 idle2 m0n idlep2 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1
 Xnidlea2 idle2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 28 pA/um off at fast_hot (nfet_01v8 fast_hot table, L 0.15)
 Xnidleb2 idle2 m0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 8 L 8: 8 units, 8 um2 per unit for about 3% mismatch at gm/ID 25 (nfet_01v8 typical table, L 4)
-Xnbit3 mbit3 ibias sbit3 vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W 8.64 L 8: 8 units of bit 0 (nfet_01v8 typical table, L 4)
+Xnbit3 mbit3 ibias sbit3 vss sky130_fd_pr__nfet_01v8 w=8.64 l=8 nf=1 ad=2.5056 as=2.5056 pd=17.86 ps=17.86
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
 Xnsource3 sbit3 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
@@ -106,6 +106,19 @@ Xnramp ramp nk nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 Xptop st pk vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W 1 L 2: two units, gm/ID 25 at 5 nA/um (nfet_01v8 typical table, L 2)
 Xnbot sb nk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Starve boost from code 5 up
+* The wire loads on the trigger's nodes slow its output swing, which then takes a large share of the short periods, so code 11 fell to 2.2 MHz at fast_hot and code 7 lost its full swing at slow_cold. Tripling the starve current from code 5 up restores both, and codes 0 to 4, where the 1 uA and zero-load runs sit, keep the 5 nA trigger.
+* W 2 L 2 lvt: four units beside Xptop (pfet_01v8_lvt typical table, L 2)
+Xptopboost stboost pk vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L 0.35: on for c2 low, off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
+Xpboost st c2 stboost vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 2 L 2: four units beside Xnbot (nfet_01v8 typical table, L 2)
+Xnbotboost sbboost nk vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), on for c2 low
+Xnboost sb cn2 sbboost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Trigger inputs and hysteresis
 * small input, little ramp load, Vth between 0.70 V at L 0.15 and 0.96 V at L 0.5 (pfet_01v8 typical summary)
 Xpin1 y ramp st vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt: Vth 0.29 V (pfet_01v8_lvt typical summary, L 0.35) switches at lower overdrive, so less overshoot at code 11
@@ -146,7 +159,7 @@ Xnmid vmid vmid vmsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 Xnmidbias vmsrc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Capacitor bank
-* 4.2 fF: one unit less about 17 fF of ramp node parasitics, trimmed for code 11 at fast_hot
+* 4.2 fF: with about 17 fF of device parasitics and the 4.8 fF wire load, 1.2 units at codes 7 to 11, which keeps code 7 on its full swing at slow_cold
 Xcbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 * L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv0 cn0 c0 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -158,8 +171,8 @@ Xncon0 ramp c0 ctop0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.121
 Xpcon0 ramp cn0 ctop0 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold0 ctop0 cn0 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1 unit of 22 fF
-Xcbit0 ctop0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+* 1 unit of 22 fF, each W 4 L 2.501 drawn as one cell of the array
+Xcbit0_0 ctop0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 * L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv1 cn1 c1 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
@@ -170,8 +183,9 @@ Xncon1 ramp c1 ctop1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.121
 Xpcon1 ramp cn1 ctop1 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold1 ctop1 cn1 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2 units of 22 fF
-Xcbit1 ctop1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=5.151
+* 2 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
+Xcbit1_0 ctop1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit1_1 ctop1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 * L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv2 cn2 c2 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
@@ -182,8 +196,11 @@ Xncon2 ramp c2 ctop2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.121
 Xpcon2 ramp cn2 ctop2 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold2 ctop2 cn2 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 4 units of 22 fF
-Xcbit2 ctop2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=10.452
+* 4 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
+Xcbit2_0 ctop2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit2_1 ctop2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit2_2 ctop2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit2_3 ctop2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 * L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv3 cn3 c3 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
@@ -194,8 +211,15 @@ Xncon3 ramp c3 ctop3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.121
 Xpcon3 ramp cn3 ctop3 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold3 ctop3 cn3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 8 units of 22 fF
-Xcbit3 ctop3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=21.055
+* 8 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
+Xcbit3_0 ctop3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit3_1 ctop3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit3_2 ctop3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit3_3 ctop3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit3_4 ctop3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit3_5 ctop3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit3_6 ctop3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit3_7 ctop3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 * L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv4 cn4 c4 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
@@ -206,8 +230,23 @@ Xncon4 ramp c4 ctop4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.121
 Xpcon4 ramp cn4 ctop4 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold4 ctop4 cn4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 16 units of 22 fF
-Xcbit4 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=42.260
+* 16 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
+Xcbit4_0 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_1 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_2 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_3 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_4 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_5 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_6 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_7 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_8 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_9 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_10 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_11 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_12 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_13 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_14 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit4_15 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 * L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv5 cn5 c5 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
@@ -218,8 +257,39 @@ Xncon5 ramp c5 ctop5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.121
 Xpcon5 ramp cn5 ctop5 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold5 ctop5 cn5 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 32 units of 22 fF
-Xcbit5 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=84.669
+* 32 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
+Xcbit5_0 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_1 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_2 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_3 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_4 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_5 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_6 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_7 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_8 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_9 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_10 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_11 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_12 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_13 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_14 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_15 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_16 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_17 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_18 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_19 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_20 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_21 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_22 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_23 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_24 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_25 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_26 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_27 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_28 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_29 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_30 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit5_31 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 * L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv6 cn6 c6 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
@@ -230,7 +300,129 @@ Xncon6 ramp c6 ctop6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.121
 Xpcon6 ramp cn6 ctop6 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold6 ctop6 cn6 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 64 units of 22 fF
-Xcbit6 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=169.489
+* 64 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
+Xcbit6_0 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_1 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_2 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_3 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_4 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_5 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_6 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_7 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_8 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_9 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_10 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_11 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_12 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_13 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_14 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_15 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_16 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_17 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_18 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_19 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_20 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_21 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_22 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_23 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_24 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_25 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_26 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_27 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_28 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_29 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_30 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_31 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_32 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_33 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_34 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_35 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_36 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_37 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_38 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_39 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_40 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_41 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_42 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_43 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_44 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_45 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_46 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_47 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_48 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_49 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_50 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_51 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_52 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_53 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_54 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_55 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_56 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_57 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_58 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_59 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_60 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_61 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_62 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+Xcbit6_63 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
+
+* Wire loads
+* Each net carries 1 fF of local route plus 0.2 fF for each device terminal beyond its second (bodies not counted), and ibias and the tops of bits 3 to 6 carry none, as they hold 100 fF or more. The selects run about 100 um from their buffers at 0.1 fF/um in place of the 1 fF, and the run of clk to the drivers is loaded in the drivers.
+Cw_clk clk vss 1.0f
+Cw_c6 c6 vss 10.2f
+Cw_c5 c5 vss 10.2f
+Cw_c4 c4 vss 10.2f
+Cw_c3 c3 vss 10.2f
+Cw_c2 c2 vss 10.4f
+Cw_c1 c1 vss 10.2f
+Cw_c0 c0 vss 10.2f
+Cw_m3 m3 vss 10.2f
+Cw_m2 m2 vss 10.2f
+Cw_m1 m1 vss 10.2f
+Cw_m0 m0 vss 11.0f
+Cw_pk pk vss 2.8f
+Cw_nk nk vss 1.8f
+Cw_dump dump vss 1.6f
+Cw_m0n m0n vss 2.2f
+Cw_mbit0 mbit0 vss 1.0f
+Cw_sbit0 sbit0 vss 1.0f
+Cw_mbit1 mbit1 vss 1.2f
+Cw_sbit1 sbit1 vss 1.0f
+Cw_idle1 idle1 vss 1.4f
+Cw_idlep1 idlep1 vss 1.0f
+Cw_mbit2 mbit2 vss 1.2f
+Cw_sbit2 sbit2 vss 1.0f
+Cw_idle2 idle2 vss 1.4f
+Cw_idlep2 idlep2 vss 1.0f
+Cw_mbit3 mbit3 vss 1.2f
+Cw_sbit3 sbit3 vss 1.0f
+Cw_idle3 idle3 vss 1.4f
+Cw_idlep3 idlep3 vss 1.0f
+Cw_psrc psrc vss 1.0f
+Cw_nsrc nsrc vss 1.0f
+Cw_ramp ramp vss 4.8f
+Cw_st st vss 1.2f
+Cw_sb sb vss 1.2f
+Cw_stboost stboost vss 1.0f
+Cw_sbboost sbboost vss 1.0f
+Cw_y y vss 1.2f
+Cw_x x vss 1.2f
+Cw_yd yd vss 1.0f
+Cw_xd xd vss 1.0f
+Cw_sch sch vss 1.8f
+Cw_a a vss 1.8f
+Cw_b b vss 1.4f
+Cw_vmid vmid vss 2.8f
+Cw_vmsrc vmsrc vss 1.0f
+Cw_cn0 cn0 vss 1.4f
+Cw_cn1 cn1 vss 1.4f
+Cw_cn2 cn2 vss 1.6f
+Cw_cn3 cn3 vss 1.4f
+Cw_cn4 cn4 vss 1.4f
+Cw_cn5 cn5 vss 1.4f
+Cw_cn6 cn6 vss 1.4f
+Cw_ctop0 ctop0 vss 1.4f
+Cw_ctop1 ctop1 vss 1.4f
+Cw_ctop2 ctop2 vss 1.4f
 
 .ends oscillator
