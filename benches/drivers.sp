@@ -31,7 +31,7 @@ Xpa vin vout 0 a1 a2 a3 a4 a5 a6 a7 rdya rdyalv power_stage
 .control
 set num_threads=1
 save v(vin) v(vout) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) i(vdin) i(vdout)
-+ v(xps.c1b) v(xps.c2b) v(xps.c2t) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7)
++ v(xps.c1b) v(xps.c2b) v(xps.c2t) v(xps.c1t) v(xps.w2) v(xps.w4) v(xps.w7) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7)
 + v(xdrv.p1h) v(xdrv.p1hn) v(xdrv.p2h) v(xdrv.p2hn)
 tran 0.25n 870n
 
@@ -75,6 +75,47 @@ meas tran c2tmax max v(xps.c2t) from=353.3n to=853.3n
 let c2t_over = c2tmax - vi[0]
 echo "c2top_over_vin_v = $&c2t_over"
 echo "c1b_below_gnd_v = $&c1bmin"
+
+* worst forward bias of each switch's drain and source junctions, cycles three to five
+let j1 = v(xps.c1t) - vi
+let j3 = v(xps.c2t) - vi
+let j2a = v(xps.c1b) - v(xps.w2)
+let j2b = vo - v(xps.w2)
+let j4a = v(xps.c2b) - v(xps.w4)
+let j4b = vo - v(xps.w4)
+let j5 = -v(xps.c1b)
+let j6a = -v(xps.c1t)
+let j6b = -v(xps.c2b)
+let j7a = vo - v(xps.w7)
+let j7b = v(xps.c2t) - v(xps.w7)
+meas tran fj1 max j1 from=353.3n to=853.3n
+meas tran fj3 max j3 from=353.3n to=853.3n
+meas tran fj2a max j2a from=353.3n to=853.3n
+meas tran fj2b max j2b from=353.3n to=853.3n
+meas tran fj4a max j4a from=353.3n to=853.3n
+meas tran fj4b max j4b from=353.3n to=853.3n
+meas tran fj5 max j5 from=353.3n to=853.3n
+meas tran fj6a max j6a from=353.3n to=853.3n
+meas tran fj6b max j6b from=353.3n to=853.3n
+meas tran fj7a max j7a from=353.3n to=853.3n
+meas tran fj7b max j7b from=353.3n to=853.3n
+* Report a junction that stays reverse biased as 0
+let fwd_s1 = max(0, fj1)
+let fwd_s2 = max(0, max(fj2a, fj2b))
+let fwd_s3 = max(0, fj3)
+let fwd_s4 = max(0, max(fj4a, fj4b))
+let fwd_s5 = max(0, fj5)
+let fwd_s6 = max(0, max(fj6a, fj6b))
+let fwd_s7 = max(0, max(fj7a, fj7b))
+echo "fwd_s1_v = $&fwd_s1"
+echo "fwd_s2_v = $&fwd_s2"
+echo "fwd_s3_v = $&fwd_s3"
+echo "fwd_s4_v = $&fwd_s4"
+echo "fwd_s5_v = $&fwd_s5"
+echo "fwd_s6_v = $&fwd_s6"
+echo "fwd_s7_v = $&fwd_s7"
+let fwd_worst = max(max(max(fwd_s1, fwd_s2), max(fwd_s3, fwd_s4)), max(max(fwd_s5, fwd_s6), fwd_s7))
+echo "fwd_max_v = $&fwd_worst"
 
 * off states with ready_hv low, from 100 ns after the latch start
 meas tran ma1 min v(a1) from=100n to=870n

@@ -34,6 +34,12 @@ XNen sa ready_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 p
 * W 4: 2.1 kohm um at Vgs 2.7 V slow_cold, so 0.5 kohm, a tenth of the input device at 1.15 V (nfet_g5v0d10v5 table, L 0.5)
 XNf out nready_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * W 1: 2.1 kohm against 36 kohm of XPb at slow_cold (nfet_g5v0d10v5 and pfet_g5v0d10v5 tables); bench forced_off 1
+
+* Wire loads
+* Each net inside the shifter carries 1 fF of local route plus 0.2 fF for every
+* transistor terminal past the second.
+Cw_sa sa vss 1.0f
+
 .ends drivers_shifter
 
 .subckt drivers vin vout vss clk fire ready_hv g1 g2 g3 g4 g5 g6 g7
@@ -144,7 +150,7 @@ Xg4 en1 g4 vout vss drivers_invl wn=1 wp=1
 Xen2n en2 en2n vout vss drivers_invl
 * minimum size, drives one shifter input and Xg5
 Xg5 en2n g5 vout vss drivers_invl wn=0.84 wp=1.68
-* wn 0.84: S5 gate about 12 fF, 1.6 kohm pull-down at 1.2 V slow_cold (nfet_01v8 table, L 0.15); bench dead21_ns 14.8 slow_cold
+* wn 0.84: S5 gate about 32 fF, 1.6 kohm pull-down at 1.2 V slow_cold (nfet_01v8 table, L 0.15); bench dead21_ns 14.8 slow_cold
 
 * shifters and vin domain gates
 Xls1 en1 en1n p1h p1hn vin vss ready_hv nrdy drivers_shifter
@@ -154,9 +160,54 @@ Xg3 p1h g3 vin vss drivers_invh wn=0.6 wp=1
 * as Xg1
 Xls2 en2 en2n p2h p2hn vin vss ready_hv nrdy drivers_shifter
 Xg7 p2h g7 vin vss drivers_invh wn=1 wp=1
-* wp 1: S7 gate about 30 fF, 7.5 kohm pull-up at 2.7 V slow_cold, 0.23 ns to turn it off (pfet_g5v0d10v5 table, L 0.5). wn 1, 2.1 kohm, turns it on, one stage from the shifter so that S7 leads S6. Cutting wn from 2, with Xg6 wp from 2, took energy_pj at fast_hot from 3.44 to 3.30
+* wp 1: S7 gate about 15 fF, 7.5 kohm pull-up at 2.7 V slow_cold, 0.12 ns to turn it off (pfet_g5v0d10v5 table, L 0.5). wn 1, 2.1 kohm, turns it on, one stage from the shifter so that S7 leads S6. Cutting wn from 2, with Xg6 wp from 2, took energy_pj at fast_hot from 3.44 to 3.30
 Xg6b p2h g6i vin vss drivers_invh wn=0.42 wp=0.84
 * minimum size, only Xg6 as load
 Xg6 g6i g6 vin vss drivers_invh wn=1 wp=1
-* wn 1: S6 gate about 8 fF, 2.1 kohm pull-down at 2.7 V slow_cold (nfet_g5v0d10v5 table, L 0.5). wp 1 is enough because S7 already leads S6 on
+* wn 1: S6 gate about 4 fF, 2.1 kohm pull-down at 2.7 V slow_cold (nfet_g5v0d10v5 table, L 0.5). wp 1 is enough because S7 already leads S6 on
+
+* Wire loads
+* Each net carries 1 fF of local route plus 0.2 fF for every transistor terminal
+* past the second, and a net that leaves the block carries 0.1 fF/um of planned
+* route in place of the 1 fF (g1 to g7 30 um from the drivers beside the switch
+* cluster, clk and fire 150 um from the comparator and oscillator).
+Cw_a1x a1x vss 1.0f
+Cw_a1y a1y vss 1.0f
+Cw_a2x a2x vss 1.0f
+Cw_a2y a2y vss 1.0f
+Cw_clkb clkb vss 1.4f
+Cw_d13 d13 vss 1.0f
+Cw_d24 d24 vss 1.0f
+Cw_d67 d67 vss 1.0f
+Cw_e1x e1x vss 1.0f
+Cw_e1y e1y vss 1.0f
+Cw_e2x e2x vss 1.0f
+Cw_e2y e2y vss 1.0f
+Cw_en1 en1 vss 2.8f
+Cw_en1n en1n vss 1.2f
+Cw_en2 en2 vss 2.0f
+Cw_en2n en2n vss 1.6f
+Cw_g6i g6i vss 1.4f
+Cw_g6n g6n vss 1.4f
+Cw_nrdy nrdy vss 1.8f
+Cw_on13 on13 vss 1.6f
+Cw_on24 on24 vss 1.6f
+Cw_on67 on67 vss 1.6f
+Cw_p1h p1h vss 2.2f
+Cw_p1hn p1hn vss 1.2f
+Cw_p2h p2h vss 2.2f
+Cw_p2hn p2hn vss 1.2f
+Cw_rdy rdy vss 1.8f
+Cw_req1n req1n vss 1.8f
+Cw_req2n req2n vss 1.8f
+Cw_clk clk vss 15.4f
+Cw_fire fire vss 15.4f
+Cw_g1 g1 vss 3.6f
+Cw_g2 g2 vss 3.6f
+Cw_g3 g3 vss 3.6f
+Cw_g4 g4 vss 3.6f
+Cw_g5 g5 vss 3.6f
+Cw_g6 g6 vss 3.6f
+Cw_g7 g7 vss 3.8f
+
 .ends drivers

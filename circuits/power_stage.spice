@@ -13,12 +13,12 @@ XS4 c2b g4 vout w4 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
 * W 16: as S2
 
 * phase 2 switches
-XS5 c1b g5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
-* W 6: 4.9 kohm um at Vgs 1.5 V slow_cold, so 0.82 kohm; bench 0.90 kohm typical, 0.82 kohm slow_cold (nfet_g5v0d10v5 table, L 0.5)
-XS6 c1t g6 c2b vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-* W 4: about 3.3 kohm um at Vgs 2 V and Vsb 0.75 V slow_cold, so 0.83 kohm; bench 0.81 kohm typical, 0.83 kohm slow_cold (nfet_g5v0d10v5 table, L 0.5)
-XS7 vout g7 c2t w7 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
-* W 16: 25.4 kohm um at Vsg 1.5 V slow_cold; bench 1.35 kohm typical, 1.57 kohm slow_cold (pfet_g5v0d10v5 table, L 0.5)
+XS5 c1b g5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
+* W 16: 4.9 kohm um at Vgs 1.5 V slow_cold, so 0.31 kohm (nfet_g5v0d10v5 table, L 0.5). A small share of the phase 2 loop keeps C1's bottom plate within 0.13 V of ground at Vin 3.3 V; W 6 let it reach 0.51 V below at fast_hot (drivers bench fwd_s5_v)
+XS6 c1t g6 c2b vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* W 2: about 3.3 kohm um at Vgs 2 V and Vsb 0.75 V slow_cold, so 1.7 kohm (nfet_g5v0d10v5 table, L 0.5); halved with S7 to pay for the gate wire loads, tau2_ns 25.6 slow_cold
+XS7 vout g7 c2t w7 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+* W 8: 25.4 kohm um at Vsg 1.5 V slow_cold, so 3.2 kohm (pfet_g5v0d10v5 table, L 0.5); W 16 cost 0.16 pJ a cycle in gate charge at 3.3 V for a phase 2 time constant far inside 40 ns
 
 * body selectors for the wells that see a node above vout
 XB2a w2 vout c1b w2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -29,6 +29,8 @@ XB4a w4 vout c2b w4 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps
 * W 1: as XB2a
 XB4b w4 c2b vout w4 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * W 1: as XB2a
+XB4c w4 g7 vout w4 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* W 1: as XB2a. In phase 2 C2's bottom plate is only 0.75 V under vout, too little for XB4a at slow_cold, so g7 (low in phase 2 alone) ties the well to vout; without it S4's source junction was 0.40 V forward biased (drivers bench fwd_s4_v, slow_cold)
 XB7a w7 vout c2t w7 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * W 1: as XB2a
 XB7b w7 c2t vout w7 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -66,12 +68,12 @@ XDsa pa ready_hv vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd
 XDca vin na sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * 3 um square, 18 fF: holds na at vin while vin ramps up
 XDn1 na vout xa vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=8 as=8 pd=33 ps=33
-* W 16 L 1: VTH 0.77 V typical (nfet_g5v0d10v5 table, L 1); bench ready_rise_v 1.397 typical, 1.382 slow_cold, 1.400 fast_hot
-XDn2 xa xa sa vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=8 as=8 pd=33 ps=33
-* W 16 L 1: diode under XDn1, doubles the level
+* W 16 L 1: VTH 0.77 V typical (nfet_g5v0d10v5 table, L 1); kept narrow, since its drain capacitance on na outweighs XDca at slow_cold
+XDn2 xa xa sa vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=20 as=20 pd=81 ps=81
+* W 40 L 1: diode under XDn1, wider to keep the level under the clamp; bench ready_rise_v 1.327 typical, 1.327 slow_cold, 1.317 fast_hot
 XDsn sa nready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * W 2: 12 kohm um at Vgs 1.5 V typical, a few mV at 69 nA (nfet_g5v0d10v5 table, L 0.5)
-XDna na nready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.8 ps=1.8
+XDna na rdn vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.8 ps=1.8
 * minimum size: holds oka low while ready, so a brown-out never leaves a stale set
 
 * fall sense, vout below the brown-out level
@@ -100,15 +102,25 @@ XDpb nb nb pb vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 XDsb pb ready_hv vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * W 1: switch only
 XDnb nb tap vout vss sky130_fd_pr__nfet_05v0_nvt w=22 l=2 ad=11 as=11 pd=45 ps=45
-* W 22 L 2: VTH 0.12 V typical (nfet_05v0_nvt table, L 2); with body effect, bench ready_vin_margin_1v45_v 0.004 typical, 0.080 slow_cold, 0.153 fast_hot
+* W 22 L 2: VTH 0.12 V typical (nfet_05v0_nvt table, L 2); with body effect, bench ready_vin_margin_1v45_v 0.005 typical, -0.036 slow_cold, 0.166 fast_hot
 XDpbm nbo nb pb vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 * W 1 L 4: as XDpb
 XDbr nbo vss bs vss sky130_fd_pr__nfet_05v0_nvt w=22 l=2 ad=11 as=11 pd=45 ps=45
 * W 22 L 2: zero-Vgs reference, 69 nA typical, 1 nA slow_cold (nfet_05v0_nvt table, L 2), equal to XDnb
 XDbs bs nready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * W 1: switch only
-XDbz nbo ready_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.8 ps=1.8
+XDbz nbo rdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.8 ps=1.8
 * minimum size: holds nbo low while ready, else it floats and the buffer draws 1 uA
+
+* Return the headroom sense current to ground. XDnb's source is vout, so its
+* current would otherwise lift an unloaded output above the clamp (2.1 V at
+* fast_hot) and keep the headroom condition from ever being met.
+XDpc nc nb pb vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+* W 1 L 4: copy of XDpb, carries the XDnb current
+XDnc nc nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+* W 2 L 4: mirror input
+XDnk vout nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.5 as=1.5 pd=7 ps=7
+* W 3 L 4: sinks 1.5 times the XDnb current, so the sense draws net current from vout instead of feeding it
 
 * sense buffers
 XDia_p oka na vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.8 ps=1.8
@@ -152,6 +164,18 @@ XDr_p ready_hv nready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0
 XDr_n ready_hv nready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * W 1: as XDr_p
 
+* Release the set inputs (XDna, XDbz) only once ready_hv is past the latch
+* midpoint. Driven from nready they released it first, and the latch could settle
+* half way (ready_rise_us 32.7 against 12.1 slow_cold).
+XDd1_p rdn ready_hv vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* W 2 against XDd1_n: trips at 1.24 V slow_cold, 1.35 V typical at vin 2.4 V, above the latch midpoint of 1.05 V (DC sweep)
+XDd1_n rdn ready_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.8 ps=1.8
+* W 0.42 L 2: weak pull-down, raises the trip point
+XDd2_p rdd rdn vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.8 ps=1.8
+* minimum size
+XDd2_n rdd rdn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.8 ps=1.8
+* minimum size
+
 * copy of ready in the vout domain
 XDo_p ready nready vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * W 1: gate swings to vin, so a 5 V device, off with its gate above vout
@@ -161,11 +185,15 @@ XDo_n ready nready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=
 * Start-up path. The follower stops the output near the clamp while not ready,
 * otherwise the output would follow vin and the headroom sense could never pass.
 XUp m ready_hv vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-* W 1 L 1: VTH 1.02 V typical (pfet_g5v0d10v5 table, L 1); bench istart_ua 58.7 typical, 44.6 slow_cold, 74.5 fast_hot
-XUf m vg vout vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=50 as=50 pd=201 ps=201
-* W 100 L 0.5: VTH 0.71 V typical, keeps its gate below vin at 45 uA, slow_cold, 2.7 V (nfet_g5v0d10v5 table, L 0.5)
+* W 1 L 1: VTH 1.02 V typical (pfet_g5v0d10v5 table, L 1); bench istart_ua 54.9 typical, 43.0 slow_cold, 68.2 fast_hot
+XUf m vg vout vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=15 as=15 pd=61 ps=61
+* W 30 L 0.5: bench istart_ua 43.0 slow_cold. Its gate capacitance carries the output ramp onto vg, and at W 100 the clamp let vout reach 1.58 V (100 us ramp to 3.3 V, slow_cold)
+XUl vg vg vout vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.8 ps=1.8
+* W 0.42 L 20: at the nA bias it holds vg just above what XUf needs at 45 uA slow_cold, so the clamp has little swing to pull down
 XUn ub vss us vss sky130_fd_pr__nfet_05v0_nvt w=100 l=2 ad=50 as=50 pd=201 ps=201
-* W 100 L 2: zero-Vgs 3.13 nA/um typical, 46 pA/um slow_cold, so 313 nA and 4.6 nA (nfet_05v0_nvt table, L 2)
+* W 100 L 2: zero-Vgs 3.13 nA/um typical, 46 pA/um slow_cold (nfet_05v0_nvt table, L 2); with XUnb, 490 nA typical, 6.7 nA slow_cold, 4.7 uA fast_hot while not ready
+XUnb ub vss us vss sky130_fd_pr__nfet_05v0_nvt w=100 l=2 ad=50 as=50 pd=201 ps=201
+* as XUn, the widest bin of the device
 XUs us nready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * W 2: switch only
 XUpd ub ub vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
@@ -174,9 +202,52 @@ XUpm vg ub vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 * W 2 L 1: 1:1 into the clamp stack
 
 * clamp sense, a faster copy of the level sense that sets the follower gate
-XUc1 vg vout r2 vss sky130_fd_pr__nfet_g5v0d10v5 w=28 l=1 ad=14 as=14 pd=57 ps=57
-* W 28 L 1: VTH 0.77 V typical (nfet_g5v0d10v5 table, L 1); clamp about 1.50 V typical, 1.42 V slow_cold, 1.51 V fast_hot at 10 uA
-XUc2 r2 r2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=28 l=1 ad=14 as=14 pd=57 ps=57
-* W 28 L 1: diode under XUc1
+XUc1 vg vout r2 vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=40 as=40 pd=161 ps=161
+* W 80 L 1: VTH 0.77 V typical (nfet_g5v0d10v5 table, L 1); clamp 1.44 V typical, 1.39 V slow_cold, 1.44 V fast_hot unloaded, 60 mV or more above ready_rise_v (slow_ramp bench)
+XUc2 r2 r2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=40 as=40 pd=161 ps=161
+* W 80 L 1: diode under XUc1
+
+* Wire loads
+* Each net carries 1 fF of local route plus 0.2 fF for every transistor terminal
+* past the second, and a net that leaves the block carries 0.1 fF/um of planned
+* route in place of the 1 fF (ready_hv 100 um to the drivers, ready 200 um to the
+* sequencer). The drivers carry the loads of g1 to g7.
+Cw_bs bs vss 1.0f
+Cw_lna lna vss 1.0f
+Cw_lnf lnf vss 1.0f
+Cw_lp lp vss 1.4f
+Cw_m m vss 1.0f
+Cw_na na vss 1.6f
+Cw_nb nb vss 1.6f
+Cw_nbn nbn vss 1.4f
+Cw_nbo nbo vss 1.6f
+Cw_nc nc vss 1.4f
+Cw_nf nf vss 1.4f
+Cw_nready nready vss 3.0f
+Cw_oka oka vss 1.4f
+Cw_okb okb vss 1.4f
+Cw_okf okf vss 1.4f
+Cw_pa pa vss 1.0f
+Cw_pb pb vss 1.4f
+Cw_pboost pboost vss 1.0f
+Cw_pfall pfall vss 1.4f
+Cw_pref pref vss 1.6f
+Cw_r2 r2 vss 1.2f
+Cw_rdd rdd vss 1.2f
+Cw_rdn rdn vss 1.6f
+Cw_sa sa vss 1.0f
+Cw_t2 t2 vss 1.2f
+Cw_t3 t3 vss 1.2f
+Cw_tap tap vss 1.4f
+Cw_ub ub vss 1.6f
+Cw_us us vss 1.2f
+Cw_vg vg vss 1.6f
+Cw_w2 w2 vss 1.0f
+Cw_w4 w4 vss 1.2f
+Cw_w7 w7 vss 1.0f
+Cw_xa xa vss 1.2f
+Cw_xf xf vss 1.2f
+Cw_ready ready vss 20.0f
+Cw_ready_hv ready_hv vss 12.2f
 
 .ends power_stage
