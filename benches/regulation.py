@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
-from converter_runs import RunError, log, run_converter, search_trim  # noqa: E402
+from converter_runs import RunError, converter_run, log, search_trim  # noqa: E402
 
 TRIM_VIN = 3.0
 TRIM_TEMP = 27
@@ -14,43 +14,53 @@ LIGHT = 1e-6
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
     vin = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
+    low_half = 0
+    cpu = 0.0
 
-    # Search the trim at 27 C and 3.0 V, 20 uA
+    # Search the trim at 27 C and 3.0 V, 20 uA, over 3 cycles a trial
     def measure(code):
-        figures = run_converter(folder, f"trim{code}", vin=TRIM_VIN, temp=TRIM_TEMP, load=HEAVY,
-                                trim=code, settle_fires=8, measured_fires=8)
-        log(f"regulation: trim code {code} gives {figures['run_vout']:.4f} V")
-        return figures["run_vout"]
+        nonlocal low_half, cpu
+        figures = converter_run(f"trim{code}", vin=TRIM_VIN, temp=TRIM_TEMP, load=HEAVY, trim=code,
+                                settle_cycles=1, measured_cycles=3)
+        low_half += figures["low_half_fires"]
+        cpu += figures["cpu_s"]
+        log(f"regulation: trim code {code} gives {figures['vout_v']:.4f} V")
+        return figures["vout_v"]
 
     code, _ = search_trim(measure)
     log(f"regulation: trim code {code} chosen")
 
     # Measure at the corner's temperature and this Vin
-    heavy = run_converter(folder, "heavy", vin=vin, temp=temp, load=HEAVY, trim=code,
-                          settle_fires=15, measured_fires=20)
-    log(f"regulation: 20 uA done, {heavy['run_vout']:.4f} V")
-    # Allow a longer step at 1 uA, where the clock period is several microseconds
-    light = run_converter(folder, "light", vin=vin, temp=temp, load=LIGHT, trim=code,
-                          settle_fires=8, measured_fires=8, max_step=100e-9)
-    log(f"regulation: 1 uA done, {light['run_vout']:.4f} V")
+    heavy = converter_run("heavy", vin=vin, temp=temp, load=HEAVY, trim=code, settle_cycles=2,
+                          measured_cycles=8)
+    log(f"regulation: 20 uA gives {heavy['vout_v']:.4f} V")
+
+    # Keep the 20 ns step at 1 uA too, since a 100 ns step let the hold latch flip before an edge
+    light = converter_run("light", vin=vin, temp=temp, load=LIGHT, trim=code, settle_cycles=2,
+                          measured_cycles=5)
+    log(f"regulation: 1 uA gives {light['vout_v']:.4f} V")
+    low_half += heavy["low_half_fires"] + light["low_half_fires"]
+    cpu += heavy["cpu_s"] + light["cpu_s"]
 
     print(f"trim_code = {code}")
-    print(f"vout_20u_v = {heavy['run_vout']:.5f}")
-    print(f"ripple_20u_mv = {heavy['run_ripple']:.3f}")
-    print(f"eff_20u_pct = {heavy['run_efficiency']:.3f}")
-    print(f"code_span_20u = {heavy['run_span']:.0f}")
-    print(f"vout_1u_v = {light['run_vout']:.5f}")
-    print(f"ripple_1u_mv = {light['run_ripple']:.3f}")
-    print(f"eff_1u_pct = {light['run_efficiency']:.3f}")
+    print(f"vout_20u_v = {heavy['vout_v']:.5f}")
+    print(f"ripple_20u_mv = {heavy['ripple_mv']:.3f}")
+    print(f"eff_20u_pct = {heavy['eff_pct']:.3f}")
+    print(f"code_span_20u = {heavy['code_span']:.0f}")
+    print(f"vout_1u_v = {light['vout_v']:.5f}")
+    print(f"ripple_1u_mv = {light['ripple_mv']:.3f}")
+    print(f"eff_1u_pct = {light['eff_pct']:.3f}")
+    print(f"code_1u_highest = {light['code_high']:.0f}")
+    print(f"low_half_fires = {low_half:.0f}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RunError, KeyError, OSError) as error:
+    except (RunError, KeyError, OSError, ValueError) as error:
         print(f"regulation: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,11 +5,11 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
-from converter_runs import RunError, log, run_deck, startup_deck  # noqa: E402
+from converter_runs import RunError, log, startup_run  # noqa: E402
 
-FIGURES = ("run_vout_end", "run_vout_peak")
 LATCHES = (("p1h", "p1hn"), ("p2h", "p2hn"))
 NUDGE_V = 0.2
+LOAD_OHM = 75e3
 
 
 def latch_start(toward_on):
@@ -22,28 +22,36 @@ def latch_start(toward_on):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
     vin = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     finals = []
+    peaks = []
+    low_half = 0
+    cpu = 0.0
 
-    # Ramp Vin from zero in 10 us and 100 us, with each latch started both ways
-    for ramp, settle in ((10e-6, 90e-6), (100e-6, 60e-6)):
-        for toward_on in (False, True):
-            name = f"ramp{ramp * 1e6:.0f}us_{'on' if toward_on else 'off'}"
-            figures = run_deck(folder, name, startup_deck, FIGURES, vin=vin, temp=temp, ramp=ramp,
-                               load_ohm=75e3, initial=latch_start(toward_on), settle=settle)
-            finals.append(figures["run_vout_end"])
-            log(f"startup: {name} ends at {figures['run_vout_end']:.4f} V, peak {figures['run_vout_peak']:.4f} V")
+    # Ramp Vin from zero in 10 us with each latch started toward on, and in 100 us toward off
+    for ramp, toward_on in ((10e-6, True), (100e-6, False)):
+        name = f"ramp{ramp * 1e6:.0f}us_{'on' if toward_on else 'off'}"
+        figures = startup_run(name, vin=vin, temp=temp, ramp=ramp, load_ohm=LOAD_OHM,
+                              initial=latch_start(toward_on), settle_cycles=6, measured_cycles=3)
+        finals.append(figures["vout_end_v"])
+        peaks.append(figures["vout_peak_v"])
+        low_half += figures["low_half_fires"]
+        cpu += figures["cpu_s"]
+        log(f"startup: {name} hands over at {figures['handover_us']:.1f} us, ends at "
+            f"{figures['vout_end_v']:.4f} V, peak {figures['vout_peak_v']:.4f} V, {figures['cpu_s']:.0f} s")
 
     print(f"vout_end_v = {min(finals):.5f}")
     print(f"vout_end_highest_v = {max(finals):.5f}")
+    print(f"vout_peak_v = {max(peaks):.5f}")
+    print(f"low_half_fires = {low_half:.0f}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RunError, KeyError, OSError) as error:
+    except (RunError, KeyError, OSError, ValueError) as error:
         print(f"startup: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,13 +3,42 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveforms import (WaveformError, code_range, converter_figures, cycle_starts, extremes, integral,
+                       low_half_fires, mean, read_table)  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 TARGET_V = 1.5
 FLYING_F = 10e-12
+
+# Oscillator codes, nominal: about 5 kHz at code 0 and 1.85 times more each code up
+CODE0_HZ = 5e3
+CODE_RATIO = 1.85
+TOP_CODE = 11
+
+# Oscillator ramp node and a start level below its lower threshold. The operating point puts a
+# relaxation oscillator at its balance point, from which the first edge takes a hundred
+# microseconds or more at low codes, so every run that starts regulated starts the ramp and the
+# top plates of its capacitor bits here.
+RAMP_NODES = ("xdut.xoscillator.ramp",) + tuple(f"xdut.xoscillator.ctop{bit}" for bit in range(7))
+RAMP_START_V = 0.3
+RAMP_START = " ".join(f"v({node})={RAMP_START_V}" for node in RAMP_NODES)
+
+# Hold the charge tolerance at 0.1 fC. The default 10 fC exceeds the whole swing of any node
+# under about 7 fF, so a clock edge and a whole comparator decision could pass in one step that
+# truncation-error control never saw, and the comparator then decided or flipped at random.
+SIMULATION_OPTIONS = ".options method=gear chgtol=1e-16"
+
+# Step halving check: ILMCAP_STEP_SCALE=0.5 halves every maximum step (make step-check)
+STEP_SCALE = float(os.environ.get("ILMCAP_STEP_SCALE", "1"))
+
+PROBES = ("v(vout)", "v(battery)", "i(vbattery)", "v(ready)", "v(xdut.clk)", "v(xdut.fire)", "v(xdut.g1)",
+          "v(xdut.code3)", "v(xdut.code2)", "v(xdut.code1)", "v(xdut.code0)")
 
 
 class RunError(RuntimeError):
@@ -40,22 +69,37 @@ def parse_figures(text, names):
     return found
 
 
-def top_netlist(folder):
-    # Point the sequencer's co-simulation at the built RTL
-    with open(os.path.join(ROOT, "circuits", "ilmcap.spice")) as handle:
-        text = handle.read().replace("$ROOT", ROOT)
-    path = os.path.join(folder, "ilmcap.spice")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
-
-
-def charge_per_fire(vin):
+def charge_per_cycle(vin):
     return 3 * FLYING_F * max(vin - 1.5 * TARGET_V, 0.1)
+
+
+def settled_code(vin, load, floor=0):
+    """Nominal code whose clock runs at least 1.5 times the cycle rate that the load needs."""
+    wanted = 1.5 * load / charge_per_cycle(vin)
+    code = math.ceil(math.log(max(wanted, CODE0_HZ) / CODE0_HZ) / math.log(CODE_RATIO))
+    return min(max(code, floor), TOP_CODE)
 
 
 def trim_bits(code):
     return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def top_netlist(folder, start_code=None):
+    """Copy the top level, pointing the sequencer's co-simulation at the built RTL.
+
+    start_code starts the co-simulated sequencer at that code after its reset.
+    """
+    with open(os.path.join(ROOT, "circuits", "ilmcap.spice")) as handle:
+        text = handle.read().replace("$ROOT", ROOT)
+    if start_code is not None:
+        vvp = f'"{ROOT}/build/rtl/sequencer.vvp"'
+        if vvp not in text:
+            raise RunError("circuits/ilmcap.spice names no sequencer.vvp to start at a code")
+        text = text.replace(vvp, f'{vvp} "+start_code={start_code}"')
+    path = os.path.join(folder, "ilmcap.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
 
 
 def preamble(header, netlist, top, temp, trim, floor):
@@ -80,117 +124,187 @@ ibias_source vin ibias {{ibias}}
 xdut vin vout 0 vref ibias trim3 trim2 trim1 trim0 floor3 floor2 floor1 floor0 ready ilmcap
 {ties}
 
-* Use Gear integration, since trapezoidal ringing at long steps upsets the comparator
-.options method=gear
+{SIMULATION_OPTIONS}
 """
 
 
-def converter_deck(header, netlist, top, vin, temp, load, trim, settle_fires, measured_fires, floor=0,
-                   max_step=20e-9):
-    """Deck of one converter run, measured over a stated number of fires.
+def transient(max_step, limit, cycles=None, arm="v(xdut.g1) > 2", table="run.txt"):
+    """Control block that runs the transient and writes the probes to a table.
 
-    A fire is counted where S1's gate falls, so a short pulse on the comparator's output that
-    starts no switching cycle is not counted.
+    With cycles, the run stops once S1's gate has fallen that many times after the arm
+    condition first held, so that no run simulates a margin of time past its last cycle.
+    The gate swings between ground and vin, and vin is at least 2.7 V once cycles run.
     """
-    last = settle_fires + measured_fires
-    stop = 1.3 * (last + 3) * charge_per_fire(vin) / load + 5e-6
-    return preamble(header, netlist, top, temp, trim, floor) + f"""
-vbattery battery 0 {vin}
-iload vout 0 {load}
-
-* Start from a regulated output, with the sequencer passing through reset
-.ic v(vout)={TARGET_V}
-
-.control
-save vout battery xdut.g1 xdut.code3 xdut.code2 xdut.code1 xdut.code0 i(vbattery)
-tran {max_step:.3g} {stop:.4g}
-let code = 8*v(xdut.code3) + 4*v(xdut.code2) + 2*v(xdut.code1) + v(xdut.code0)
-meas tran t_first when v(xdut.g1)=1 fall={settle_fires}
-meas tran t_last when v(xdut.g1)=1 fall={last}
-meas tran vout_mean avg v(vout) from=t_first to=t_last
-meas tran vout_high max v(vout) from=t_first to=t_last
-meas tran vout_low min v(vout) from=t_first to=t_last
-meas tran code_high max code from=t_first to=t_last
-meas tran code_low min code from=t_first to=t_last
-meas tran iin_mean avg i(vbattery) from=t_first to=t_last
-meas tran vbattery_mean avg v(battery) from=t_first to=t_last
-let ripple = 1000*(vout_high - vout_low)
-let efficiency = 100*vout_mean*{load}/(-iin_mean*vbattery_mean)
-let span = floor(code_high + 0.5) - floor(code_low + 0.5) + 1
-echo "run_vout = $&vout_mean"
-echo "run_ripple = $&ripple"
-echo "run_efficiency = $&efficiency"
-echo "run_span = $&span"
-.endc
-.end
-"""
+    probes = " ".join(PROBES)
+    lines = [".control", f"save {probes}"]
+    if cycles is not None:
+        lines += [f"stop when {arm}", f"tran {max_step * STEP_SCALE:.4g} {limit:.5g}",
+                  f"repeat {cycles}", "delete all", "stop when v(xdut.g1) < 1", "resume",
+                  "delete all", "stop when v(xdut.g1) > 2", "resume", "end"]
+    else:
+        lines.append(f"tran {max_step * STEP_SCALE:.4g} {limit:.5g}")
+    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {table} {probes}", ".endc", ".end", ""]
+    return "\n" + "\n".join(lines)
 
 
-def startup_deck(header, netlist, top, vin, temp, ramp, load_ohm, initial, settle, max_step=40e-9):
-    """Deck of a Vin ramp from zero into a resistive load."""
-    stop = ramp + settle
-    return preamble(header, netlist, top, temp, 8, 0) + f"""
-vbattery battery 0 pwl(0 0 {ramp:.4g} {vin})
-rload vout 0 {load_ohm}
-{initial}
-
-.control
-save vout xdut.fire ready
-tran {max_step:.3g} {stop:.4g}
-meas tran vout_end avg v(vout) from={stop - 10e-6:.4g} to={stop:.4g}
-meas tran vout_peak max v(vout)
-echo "run_vout_end = $&vout_end"
-echo "run_vout_peak = $&vout_peak"
-.endc
-.end
-"""
-
-
-def step_deck(header, netlist, top, vin, temp, floor, light, heavy, step_at, edge, after):
-    """Deck of a load step from light to heavy once the loop has settled."""
-    stop = step_at + after
-    return preamble(header, netlist, top, temp, 8, floor) + f"""
-vbattery battery 0 {vin}
-iload vout 0 pwl(0 {light} {step_at:.4g} {light} {step_at + edge:.4g} {heavy})
-.ic v(vout)={TARGET_V}
-
-.control
-save vout xdut.fire
-tran 20n {stop:.4g}
-meas tran vout_before avg v(vout) from={step_at - 20e-6:.4g} to={step_at:.4g}
-meas tran vout_min min v(vout) from={step_at:.4g} to={stop:.4g}
-echo "run_vout_before = $&vout_before"
-echo "run_vout_min = $&vout_min"
-.endc
-.end
-"""
-
-
-RUN_FIGURES = ("run_vout", "run_ripple", "run_efficiency", "run_span")
-
-
-def run_converter(folder, name, **settings):
-    """Run one converter deck in folder and return its figures."""
-    return run_deck(folder, name, converter_deck, RUN_FIGURES, **settings)
-
-
-def run_deck(folder, name, builder, figures, **settings):
-    """Write a deck with builder, run it in folder and return its figures."""
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    top = top_netlist(folder)
+def run_ngspice(folder, name, text):
+    """Run one deck in folder and return the table it wrote and its CPU seconds."""
     deck = os.path.join(folder, f"{name}.sp")
+    table = os.path.join(folder, f"{name}.txt")
     with open(deck, "w") as handle:
-        handle.write(builder(header, netlist, top, **settings))
+        handle.write(text.replace("wrdata run.txt", f"wrdata {name}.txt"))
+    if os.path.exists(table):
+        os.unlink(table)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RunError(f"ngspice exited {result.returncode} on {name}")
     for line in result.stdout.splitlines():
-        if line.lower().startswith("error") or "failed" in line.lower():
+        lowered = line.lower()
+        if lowered.startswith("error") or "failed" in lowered or "timestep too small" in lowered:
             raise RunError(f"{name}: {line.strip()}")
-    return parse_figures(result.stdout, figures)
+    try:
+        waves = read_table(table)
+    except (OSError, WaveformError) as error:
+        raise RunError(f"{name}: {error}") from error
+    return waves, seconds
+
+
+def settings():
+    """Header, cell netlist and run folder that signoff gives a command bench."""
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+    except KeyError as error:
+        raise RunError(f"{error.args[0]} is not set; run the bench through signoff") from error
+
+
+def converter_run(name, vin, temp, load, trim, settle_cycles, measured_cycles, floor=0, max_step=20e-9,
+                  start_code=None):
+    """Run the converter at a steady load and measure it over counted switching cycles.
+
+    The run starts regulated, with the sequencer at the code that the load needs, and lasts
+    long enough for the counted cycles at the plan's charge per cycle with 40% to spare.
+    """
+    header, netlist, folder = settings()
+    if start_code is None:
+        start_code = settled_code(vin, load, floor)
+    top = top_netlist(folder, start_code)
+    cycles = settle_cycles + measured_cycles
+    limit = 3 * cycles * charge_per_cycle(vin) / load + 10e-6
+    text = preamble(header, netlist, top, temp, trim, floor) + f"""
+vbattery battery 0 {vin}
+iload vout 0 {load}
+
+* Start regulated, with the sequencer at its start code
+.ic v(vout)={TARGET_V} {RAMP_START}
+""" + transient(max_step, limit, cycles)
+    waves, seconds = run_ngspice(folder, name, text)
+    try:
+        figures = converter_figures(waves, settle_cycles, measured_cycles, load)
+    except WaveformError as error:
+        raise RunError(f"{name}: {error}") from error
+    figures["cpu_s"] = seconds
+    figures["start_code"] = start_code
+    return figures
+
+
+def quiescent_run(name, vin, temp, intervals, max_step=50e-9, limit=2.6e-3, gap=20e-6):
+    """Run the converter with no load at floor 0 and average the input over whole pulse intervals.
+
+    At zero load the output droops for hundreds of microseconds between bursts of cycles. A
+    burst starts at a cycle more than gap after the one before it, and the input is averaged
+    from the second burst to the last one that the run reaches.
+    """
+    header, netlist, folder = settings()
+    top = top_netlist(folder, 0)
+    text = preamble(header, netlist, top, temp, 8, 0) + f"""
+vbattery battery 0 {vin}
+
+* Start regulated at the lowest code
+.ic v(vout)={TARGET_V} {RAMP_START}
+""" + transient(max_step, limit)
+    waves, seconds = run_ngspice(folder, name, text)
+    starts = cycle_starts(waves)
+    bursts = [instant for index, instant in enumerate(starts) if index == 0 or instant - starts[index - 1] > gap]
+    if len(bursts) < intervals + 2:
+        raise RunError(f"{name}: {len(bursts)} bursts in {limit * 1e3:.3g} ms, fewer than {intervals + 2}")
+    start, end = bursts[1], bursts[intervals + 1]
+    time = waves.time
+    power_in = [-current * voltage for current, voltage in zip(waves["i(vbattery)"], waves["v(battery)"])]
+    lowest, highest = extremes(time, waves["v(vout)"], start, end)
+    code_low, code_high = code_range(waves, start, end)
+    return {
+        "iin_na": 1e9 * integral(time, power_in, start, end) / (end - start) / vin,
+        "interval_us": 1e6 * (end - start) / intervals,
+        "cycles_per_burst": sum(1 for instant in starts if start <= instant < end) / intervals,
+        "vout_low_v": lowest,
+        "vout_high_v": highest,
+        "code_high": code_high,
+        "low_half_fires": low_half_fires(waves, start, end),
+        "cpu_s": seconds,
+    }
+
+
+def step_run(name, vin, temp, floor, light, heavy, step_at, edge, after, max_step=20e-9):
+    """Run a load step once the loop has settled at the light load; return the output around it."""
+    header, netlist, folder = settings()
+    top = top_netlist(folder, settled_code(vin, light, floor))
+    stop = step_at + after
+    text = preamble(header, netlist, top, temp, 8, floor) + f"""
+vbattery battery 0 {vin}
+iload vout 0 pwl(0 {light} {step_at:.5g} {light} {step_at + edge:.5g} {heavy})
+
+* Start regulated at the light load's code
+.ic v(vout)={TARGET_V} {RAMP_START}
+""" + transient(max_step, stop)
+    waves, seconds = run_ngspice(folder, name, text)
+    time = waves.time
+    output = waves["v(vout)"]
+    before = [value for instant, value in zip(time, output) if step_at - 20e-6 <= instant <= step_at]
+    after_step = [value for instant, value in zip(time, output) if instant >= step_at]
+    if not before or not after_step:
+        raise RunError(f"{name}: the run does not reach past the step")
+    return {
+        "vout_before_v": sum(before) / len(before),
+        "vout_min_v": min(after_step),
+        "low_half_fires": low_half_fires(waves, step_at - 20e-6, stop),
+        "cpu_s": seconds,
+    }
+
+
+def startup_run(name, vin, temp, ramp, load_ohm, initial, settle_cycles, measured_cycles, max_step=50e-9,
+                limit=400e-6):
+    """Ramp vin from zero into a resistive load and measure counted cycles after hand-over.
+
+    The run stops once S1's gate has fallen the counted number of times after ready rose.
+    """
+    header, netlist, folder = settings()
+    top = top_netlist(folder)
+    text = preamble(header, netlist, top, temp, 8, 0) + f"""
+vbattery battery 0 pwl(0 0 {ramp:.5g} {vin})
+rload vout 0 {load_ohm}
+{initial}
+""" + transient(max_step, limit, settle_cycles + measured_cycles, arm="v(ready) > 0.75")
+    waves, seconds = run_ngspice(folder, name, text)
+    output = waves["v(vout)"]
+    starts = cycle_starts(waves)
+    last = settle_cycles + measured_cycles
+    if len(starts) < last:
+        raise RunError(f"{name}: {len(starts)} cycles after the ramp, fewer than {last}")
+    start, end = starts[settle_cycles - 1], starts[last - 1]
+    time = waves.time
+    handover = [instant for instant, level in zip(time, waves["v(ready)"]) if level > 0.75]
+    return {
+        "vout_end_v": mean(time, output, start, end),
+        "vout_peak_v": max(output),
+        "handover_us": 1e6 * handover[0],
+        "low_half_fires": low_half_fires(waves, start, end),
+        "cpu_s": seconds,
+    }
 
 
 def search_trim(measure, target=TARGET_V, bits=4):
