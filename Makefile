@@ -5,7 +5,7 @@ CONFIG := signoff/ilmcap.toml
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all rtl tables test unit-tests signoff pending blocks converter clean
+.PHONY: all rtl tables test unit-tests signoff pending blocks converter step-check crossings layout clean
 
 all: rtl
 	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER)
@@ -15,6 +15,11 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv benches/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s sequencer_cosim -o $@ $^
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py circuits/comparator.spice circuits/oscillator.spice
+	$(PYTHON) layout/core.py
 
 tables:
 	$(PYTHON) tools/device_tables.py --out build/tables
@@ -27,10 +32,11 @@ build/rtl/sequencer_rule_test.vvp: rtl/sequencer.sv tests/sequencer_rule_test.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-test: rtl tables unit-tests signoff pending
+test: rtl layout tables unit-tests signoff pending
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
 
 pending:
 	@echo "signoff/pending:"
@@ -43,6 +49,12 @@ blocks: rtl
 
 converter: rtl
 	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER)
+
+step-check: rtl
+	$(PYTHON) tools/step_check.py
+
+crossings:
+	$(PYTHON) crossings/run.py
 
 clean:
 	rm -rf build
