@@ -19,10 +19,50 @@ Ready rose with a dead output
    undecided node read as "output low".
 
 C1 bottom plate dips below ground
-   At the start of phase 2 the loop current flows through S5 from ground, so C1's bottom plate sits
-   i·RS5 below ground (−0.34 V typical, −0.51 V fast_hot, drivers bench), and it rises 0.3 to 0.4 V
-   above vout at the start of phase 1. S2, S4 and S7 have body selectors. S5's drain junction
-   conducts for about 1 ns at fast_hot. This is left as it is.
+   At the start of phase 2 the loop current flows through S5 from ground, so C1's bottom plate sat
+   i·RS5 below ground (−0.51 V at fast_hot, 3.3 V) and S5's drain junction conducted for about
+   1 ns a cycle. S5 already turned on first in phase 2. The dip came from S5 holding 28% of the
+   phase 2 loop resistance. S5 is now W 16, and the dip is 0.12 V at fast_hot (drivers bench,
+   schematic, 2026-12-22). The drivers bench prints the worst forward bias of each switch's
+   junctions (fwd_s1_v to fwd_s7_v, at most 0.18 V at every corner).
+
+S4's well floated below vout
+   During phase 2 nothing held S4's body selector, and at slow_cold, 2.7 V the well sat 0.40 V
+   below S4's source. A selector gated by g7 (XB4c) ties the well to vout through phase 2.
+
+Headroom sense fed the output
+   The headroom sense device XDnb has its source on vout, so its current lifted an unloaded
+   output to 2.12 V at fast_hot on a 10 ms ramp to 3.3 V, and ``ready`` never rose (slow_ramp
+   bench). A mirror (XDpc, XDnc, XDnk) now draws 1.5 times that current out of vout.
+
+Clamp too slow at slow_cold
+   The follower clamp's nanoampere bias had to pull down a large follower gate that the rising
+   output kept pushing up, and an unloaded 100 µs ramp to 3.3 V reached 1.73 V at slow_cold. The
+   follower is now W 30 (from W 100), a limiter (XUl) holds its gate just above what it needs, and
+   the clamp sense runs on twice the bias. The worst fast ramp now peaks at 1.50 V. Driving the
+   path's PMOS gate from a comparator instead was tried and gave 1.61 to 1.67 V.
+
+Wider rise sense made ready rise at vout 0
+   Widening XDn1 to lower the ready level put more drain capacitance on ``na`` than XDca holds, so
+   at slow_cold ``ready_hv`` rose with the output at 0 V. XDn1 stays at W 16, and its diode XDn2
+   is W 40 instead, which puts the ready level at 1.32 V, at least 60 mV under the clamp.
+
+Ready latch released its set too early
+   On slow ramps the latch's set inputs were released before it had flipped, and it settled half
+   way. Two inverters (XDd1, XDd2) now release them only after the flip (rise reaction 12.1 µs at
+   slow_cold against 32.7 µs before).
+
+Wire loads raised the driver energy
+   With 80 µm gate routes the estimated wire loads raised energy_pj from 2.92 to 3.60 pJ at
+   fast_hot. The drivers are planned beside the switches, with gate routes of 30 µm, and S6 and
+   S7 are halved (W 2 and W 8). energy_pj is 3.23 pJ at fast_hot and 3.14 pJ at typical, 3.3 V,
+   still 8% over the plan's 3 pJ (drivers bench, schematic, 2026-12-22). The layout must keep the
+   gate routes to 30 µm.
+
+Switches bench operating point is fragile
+   When gmin and source stepping both fail, ngspice falls back to a transient operating point,
+   and one trial (XDnb at W 12) printed an S2 resistance of 1179 Ω and a detector current of
+   −8360 nA. The shipped sizes converge. This is not fixed.
 
 Detector bias too weak at slow_cold
    The zero-Vgs nfet_05v0_nvt current falls about 65 times from typical to slow_cold at every
@@ -111,6 +151,28 @@ Bits switched in the ramp branches
    are so wide that charge left on their shared source nodes stole ramp charge, and code 10 ran at
    1.8 µs instead of 0.63 µs. The approach was dropped.
 
+Wire loads slowed the oscillator
+   The Schmitt trigger's output swing runs on 5 nA (80 nA at code 11), and the estimated wire
+   loads of 1 to 1.8 fF a node about doubled the capacitance it swings. Code 11 fell from 3.40 to
+   2.62 MHz at typical, and codes 6 to 9 did not finish within the bench's window at slow_cold. A
+   switched boost (Xptopboost, Xpboost, Xnbotboost, Xnboost) triples the trigger's current from
+   code 5 up, and the mirror bits are 8% wider. Code 11 is 3.53, 3.58 and 3.25 MHz at typical,
+   slow_cold and fast_hot, and the adjacent ratios 1.79 to 2.15 (oscillator bench, schematic).
+   Removing the base capacitor was tried and dropped (code 7 fell into a small-swing mode at
+   fast_hot), and so were W 1 L 1 boost devices, which tracked the L 2 mirror poorly (ratio 5 up
+   to 2.44). The boost adds gate on ``pk`` and ``nk``, and the period error in the first period
+   after a code step rose from 0.75% to 4.9%, which no row bounds.
+
+Ratios moved with the step and the stop time
+   Timing one period from the start, or a step of 1/200 of a period, moved single ratios by up to
+   0.07 in the mismatch bench. It now times two periods after two settling periods with a step of
+   1/320 of a period, and ratios move by 0.021 or less when the step is halved.
+
+Capacitor bits as single strips
+   The capacitor bits were single MIM strips up to 170 µm long, which the layout can't draw as an
+   array of units and which LVS compared by area against 22 fF cells. Each bit is now 2^k
+   instances of the unit cell, with the same capacitance.
+
 Comparator and divider
 ----------------------
 
@@ -175,16 +237,20 @@ Sequencer stayed unknown after an ``.ic`` start
    Every whole-converter run starts from an ``.ic`` of 1.5 V on vout, so ``ready`` is high from the
    first step and the co-simulated sequencer never saw a reset. Its outputs read as zeros, the
    oscillator ran with no select bit set, and the first converter run "regulated" at a code that
-   does not exist. The co-simulation top (benches/sequencer_cosim.sv) now gives the sequencer the
-   reset that start-up gives it, as a 1 ns pulse at the start of every run. The product RTL is
-   unchanged, and the startup bench still resets the sequencer through ``ready``.
+   does not exist. A reset pulse 1 ns into the run fixed that at first, but Icarus reports a
+   change that it makes between two calls from ngspice only at the next call, and d_cosim drops an
+   output that falls due before that call ("output scheduled with impossible delay"). At zero load
+   the selects of the start code were lost this way and the oscillator ran at 190 kHz at "code 0".
+   The co-simulation top (benches/sequencer_cosim.sv) now sets the state that reset leaves at time
+   zero, at code 11 or at the code a bench gives with ``+start_code=N``. The product RTL keeps its
+   reset, which the startup bench drives through ``ready``.
 
 Coarse time steps changed the loop
    In scratch copies of the converter deck (100 µs each), a 20 ns maximum step at 20 µA, typical,
-   showed 107 mV of ripple and an output mean of 1.483 V. With 10 ns it showed 51 mV, and with
-   5 ns and 2 ns it showed 36 mV and 1.502 V. The oscillator's starved Schmitt trigger switches slowly, so its period is wrong when
-   the step is a large share of the period. Every 20 µA run uses a 5 ns maximum step. Runs at
-   1 µA and zero load, where the clock period is microseconds or more, use 25 ns and 100 ns.
+   showed 107 mV of ripple and an output mean of 1.483 V with trapezoidal integration. With 10 ns
+   it showed 51 mV, and with 5 ns and 2 ns 36 mV and 1.502 V. The first cut then moved to Gear
+   integration with a 20 ns step at 20 µA (not the 5 ns that an earlier version of this note
+   gave). The maximum steps now in use are listed beside the CPU table below.
 
 Oscillator did not follow code changes
    In the converter at typical the median clock period was 434 ns at code 11 and 729 ns at code 9,
@@ -201,57 +267,257 @@ Trapezoidal ringing fired the comparator
 
 Short pulses on fire started no cycle
    At 1 µA, typical, 3.0 V, the comparator's ``fire`` output showed pulses of 2 to 56 ns in the
-   low half of the clock, ending at the next rising edge, and 30 pulses in 46 µs started only 6
-   switching cycles. Counting such pulses as fires put the measurement window over a stretch
-   with almost no input current and gave an efficiency of 389%. The benches now count a fire
-   where S1's gate falls. The pulses themselves reach the drivers as partial phase-2 enables, and
-   their cause is still open (signoff/pending).
-
-CPU time
---------
-
-The times below are wall times of single ngspice runs inside the sign-off run of 2026-12-22 on
-8 cores, with 8 runs at once, so each is slower than it would be alone. The block benches' times
-are the helpers' single runs at one corner with little else running.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs in a sign-off run
-     - Measured per run
-     - Budget per run
-   * - converter
-     - 3 corners, and once more for the planted fault
-     - about 5 min
-     - 1.5 min
-   * - regulation
-     - 3 corners × 3 Vin
-     - 30 to 45 min (trim runs 2.5 min each, 20 µA run 5 min, 1 µA run 15 to 25 min)
-     - 8 min
-   * - quiescent
-     - 1
-     - over 30 min, not finished
-     - 6 min
-   * - startup
-     - 3
-     - about 20 min (four ramps)
-     - 4 min
-   * - step
-     - 1
-     - over 10 min (two runs)
-     - 3 min
-   * - switches, drivers, comparator, divider, oscillator
-     - 3 corners each
-     - 30 s, 23 s, 50 s, 3 s, 52 s
-     - not budgeted
-
-A whole run takes about 80 minutes on 8 cores, against the plan's 20. The cost per simulated
-microsecond is about 2 to 3 s at 20 µA, set by some 400 BSIM4 devices and a 20 ns maximum step.
-This stands in signoff/pending as ci_time.
+   low half of the clock, and 30 pulses in 46 µs started only 6 switching cycles. Counting such
+   pulses as fires gave an efficiency of 389%. The benches count a cycle where S1's gate falls
+   through half the battery voltage. The pulses were flips of the comparator's hold latch in the
+   simulator (see "Phantom fires" below).
 
 Planted fault voided the run
    The first planted fault swapped the comparator inputs. No switching cycle starts then, so the
    converter bench's fire-counted measures find nothing and the run is void, which is no catch.
    The planted fault is now a reversed trim bus, which leaves the loop running with the output
    about 60 mV low. The converter bench still prints nothing when no cycle starts at all.
+
+Phantom fires
+   The first cut's light-load figures rested on fires that the simulator made up (design review,
+   V1). Scratch runs at typical, 3.0 V, trim code 8 showed two separate faults, both numerical.
+
+   Truncation error control did not see the controller. ngspice holds each device charge to a
+   tolerance of at least ``chgtol`` (10 fC by default) times ``trtol``, which is more than the whole
+   swing of any node under about 7 fF. In one accepted 2 ns step the clock rose from 0 to 1.48 V
+   and the StrongARM latch resolved completely, the wrong way, with the tap 50 mV above vref. In a
+   bench of the comparator and the oscillator alone at code 11 with the tap 50 mV high, where no
+   decision should fire, a 100 ns maximum step gave 47 fires in 20 µs, 33 of them in the clock's
+   low half. ``chgtol=1e-16`` makes every femtofarad node count, and no wrong decision was seen
+   with it. 3e-16 and 1e-15 still gave 3 and 26 wrong decisions.
+
+   The hold latch flipped by itself. With its nodes at a few femtofarads, both states of the
+   latch satisfy the implicit equation of a step of a few nanoseconds, and after a rejected longer
+   step Newton's iteration landed in the other state within three iterations (``itl4=3`` changed
+   nothing). ``bypass=0``, the Sparse solver in place of KLU, ``reltol=1e-4`` and ``chgtol`` down to
+   1e-17 did not stop it (8 flips in 20 µs at 1e-17). A 1 ns maximum step did, at about ten times
+   the cost of a light-load run. The latch now holds 50 fF on each node (Xholdcap, Xholdncap),
+   which hardens it against charge coupled in while the power stage switches and sets it in about
+   5 ns. With these and ``chgtol=1e-16`` the same bench showed no flip at 20 ns and 100 ns steps.
+   At zero load one flip to mid-rail was still seen in 2.5 ms with a 500 ns step, so zero-load
+   runs use 100 ns.
+
+   Every whole-converter bench now prints ``low_half_fires``, the fires that start while the clock
+   is below half the output, over its measured window, and a row holds it at 0.
+
+Each fire counted twice
+   When ngspice rejects a time point, XSPICE backs up its own events, but Icarus can't go back.
+   An edge of clk seen in a rejected point reached the sequencer again a few picoseconds later
+   (a monitor in the co-simulation printed falling edges at 13.307 ns and 13.311 ns), so each fire
+   counted as two fires in a row and raised the code. With the tight charge tolerance, which
+   rejects many more points, the loop sat at code 11 at 20 µA and 1 µA. The first cut's three codes
+   at 20 µA (loop_settles) came partly from this. The co-simulation top now takes clk and fire
+   100 ps after their last change, which swallows the repeated edge.
+
+Oscillator started from its balance point
+   The operating point puts a relaxation oscillator at its balance point, and at low codes the
+   first edge came 134 µs (code 4) and 691 µs (code 0) after the start, while the output drooped
+   by 180 mV. Runs that start regulated set the ramp and the top plates of the capacitor bits to
+   0.3 V by ``.ic``, below the lower threshold.
+
+Clock edges cost the run
+   With ``chgtol=1e-16`` each clock edge takes 190 to 400 time points within 10 ns of it (median
+   step 15 ps), and a 20 µA cycle about 1,500 points. The loop settles near two clock periods a
+   cycle, so the edges set the cost. Runs start at the code that their load needs and stop on
+   their last counted cycle (``stop when`` on S1's gate), and the sequencer selects its slowest
+   clock while in reset, so that a start-up ramp does not pay for 4 MHz edges that switch nothing.
+
+Zero load comes in single pulses
+   At zero load the output droops for 600 to 700 µs between single cycles at code 0 or 1, and the
+   input current is averaged over whole intervals between the starts of two bursts of cycles, not
+   over a number of cycles.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossing corners, outside CI, on the schematic
+with estimated wire loads (2026-12-22). ``make crossings`` reruns the controller blocks through
+crossings/crossings.toml, with vin at 3.0 V throughout, since these blocks run from the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset
+     - Decision at 1 mV
+     - Code 11
+     - Adjacent ratios
+     - Divider settling
+     - Result
+   * - ss −40 °C
+     - 0.01 mV
+     - 6.3 ns
+     - 3.74 MHz
+     - 1.769 to 2.073
+     - 0.06 µs
+     - pass
+   * - ff 85 °C
+     - 0.01 mV
+     - 4.0 ns
+     - 3.12 MHz
+     - 1.845 to 2.150
+     - 0.03 µs
+     - pass
+   * - ss −40 °C, res and cap low
+     - 0.02 mV
+     - 6.3 ns
+     - 3.89 MHz
+     - 1.743 to 2.061
+     - 0.05 µs
+     - pass
+   * - ff 85 °C, res and cap high
+     - 0.01 mV
+     - 4.0 ns
+     - 2.97 MHz
+     - 1.846 to 2.161
+     - 0.03 µs
+     - fail, code 11 under 3 MHz
+   * - ss −40 °C, vout 1.40 V
+     - 0.02 mV
+     - 7.6 ns
+     - 3.51 MHz
+     - 1.765 to 2.120
+     - 0.12 µs
+     - pass
+   * - ff 85 °C, vout 1.40 V
+     - 0.02 mV
+     - 4.8 ns
+     - 3.45 MHz
+     - 1.809 to 2.145
+     - 0.03 µs
+     - pass
+   * - ss −40 °C, vout 1.15 V
+     - 0.08 mV
+     - 21.2 ns
+     - 3.16 MHz
+     - 1.265 to 2.032
+     - 1.94 µs
+     - pass, keeps working
+   * - ff 85 °C, vout 1.15 V
+     - 0.02 mV
+     - 10.2 ns
+     - 3.83 MHz
+     - 1.750 to 2.193
+     - 0.10 µs
+     - pass, keeps working
+
+At 1.15 V the oscillator's lowest codes crowd together (ratio 1.27 at code 1), because its
+capacitor-bit switches turn off mid-ramp at that supply. It still runs and stays monotonic.
+
+The switches, drivers and slow_ramp benches passed at ss −40 °C and ff 85 °C with vin 2.7 V, at
+ss −40 °C with res and cap low and at ff 85 °C, 3.3 V with res and cap high, with no overlap, the
+forced-off state held, junctions at most 0.18 V forward and slow-ramp peaks at most 1.436 V. The
+drivers also passed at vout 1.40 V at ss −40 °C and ff 85 °C (phase 2 to phase 1 dead time 15.4
+and 14.8 ns). These runs used a scratch header with the corner's kit files in place of signoff's,
+because crossings/crossings.toml names only the controller blocks. Latch-up itself can't be
+simulated with these models.
+
+Mismatch
+--------
+
+Over 20 fixed-seed samples at typical (sign-off run, 2026-12-23) the comparator's offset has a σ
+of 3.16 mV (−7.04 to +6.55 mV), over the plan's 3 mV. A W 4 input pair gave 2.42 mV but 1.88 mV
+of kickback and 0.386 pJ a decision, and was not adopted. The output setpoint before trim has a
+σ of 6.2 mV (1.484 to 1.508 V), mostly the offset referred to the output, and the trim reaches
+within 4.45 mV of 1.5 V in every sample with codes 7 to 10. Adjacent oscillator ratios stay
+within 1.73 to 2.20, but code 11 spreads from 2.44 to 4.69 MHz, and 4 samples run under 3 MHz.
+
+CPU time
+--------
+
+Every whole-converter bench runs Gear integration with ``chgtol=1e-16``. The table gives each
+bench's CPU per run (user and system time of its ngspice processes, which the command benches
+print as ``cpu_s``) in the sign-off run of 2026-12-23, with up to eight runs at once on eight
+cores, so a run alone would take somewhat less. The block benches' times are single runs at one
+corner, made while the blocks were worked on (2026-12-22), on the same shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Maximum step
+     - Runs in a sign-off run
+     - CPU per run
+     - CPU in all
+     - Plan's budget per run
+   * - converter (20 µA, 5 + 10 cycles)
+     - 20 ns
+     - 3 corners, and 3 more for the planted fault
+     - 145 to 158 s
+     - 15 min
+     - 2 min
+   * - regulation (5 trim trials of 1 + 3 cycles, 20 µA 2 + 8, 1 µA 2 + 5)
+     - 20 ns
+     - 3 corners × 3 Vin
+     - 253 to 365 s
+     - 47 min
+     - 8 min
+   * - quiescent (zero load, 2 intervals after the first burst)
+     - 50 ns
+     - 1
+     - 210 s
+     - 3.5 min
+     - 5 min
+   * - startup (10 µs and 100 µs ramps, 6 + 3 cycles after hand-over)
+     - 50 ns
+     - 3
+     - 143 to 164 s
+     - 7.5 min
+     - 6 min
+   * - step (floor 0 and 8)
+     - 20 ns
+     - 1
+     - 269 s
+     - 4.5 min
+     - 6 min
+   * - switches, drivers, comparator, oscillator, divider, slow_ramp
+     - per deck
+     - 3 corners each
+     - 36 to 46, 27 to 32, 48 to 65, 51 to 59, 3 to 4, 4 to 6 s
+     - 9.5 min
+     - 0.5 min
+   * - offset, taps, ratios
+     - per deck
+     - 20 samples each
+     - 6.8, 12.9, 29.2 s
+     - 16 min
+     - 0.5 min (trim search)
+   * - core (signoff/core.toml: DRC, LVS, extraction, core bench, fault)
+     - 0.2 ns
+     - 3 corners
+     - 24 to 27 s
+     - 2 min
+     - 3 min
+
+The sum is about 105 core-minutes. The operating system counted 94 user-minutes for the whole
+``signoff run signoff/ilmcap.toml`` (14.5 minutes on 8 cores) and 2 for ``signoff/core.toml``,
+against the plan's 150.
+
+Layout
+------
+
+Capacitor bits would not match in LVS
+   The bits were single MIM strips, which LVS compares as one device of the strip's area against
+   an array of 22 fF cells. The schematic now lists the units.
+
+Wire loads failed LVS
+   LVS refuses the plain capacitors of the estimated wire loads. The core's schematic
+   (circuits/core.spice) is generated from the comparator and oscillator without them by
+   tools/core_netlist.py.
+
+Extracted core is slower than its estimate
+   Extraction gives the trigger and ramp nets far more wiring than the estimate (``ramp`` 14.1 fF
+   against 4.8 fF, ``pk`` 47.8 fF against 2.8 fF, ``ctop0`` 20.8 fF against 1.4 fF), mostly metal 4
+   over the ground plate. Code 11 runs at 2.40, 2.33 and 2.20 MHz at typical, slow_cold and
+   fast_hot, under the 3 MHz that the core's row asks (core bench, extracted, 2026-12-22). The
+   extracted comparator also decides wrongly at 1 mV in one or two of three decisions per corner.
+   Removing the extracted wiring on ``outa``, ``outb``, ``dinp``, ``dinn`` and ``tail`` makes every
+   decision right, and the latch's routing is not mirrored, so the cause is probably an imbalance
+   in that routing. The whole-converter benches simulate the schematic, with its estimated wire
+   loads, until the drawn core meets its row.
+

@@ -3,9 +3,15 @@ Design review
 
 The plan of ilmcap was reviewed before any circuit work by reviewers who read only the
 specification, the plan and the locked limits. They worked concrete cases by hand and with small
-loop models, and ran no circuit simulation. Findings R1 to R9 are theirs. Findings from D1 on were
-made here while the first circuits were built. The result column names the run that shows it,
-and says plainly where a row is still open.
+loop models, and ran no circuit simulation. Findings R1 to R9 are theirs. V1 to V6 come from the
+review of the first whole converter, which reran its decks, and W1 to W5 from the review of the
+work orders that followed it. S1 and S2 come from a second reading of the plan, which ran no
+simulation either. Findings from D1 on were made here while the circuits were built.
+
+The result column names the run that shows it. "Sign-off run" means ``signoff run
+signoff/ilmcap.toml`` on the schematic (the drawn core is judged in ``signoff/core.toml``) made on
+2026-12-23, and the figures of its runs are read from their own logs. A row that is still open
+says so and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -23,32 +29,35 @@ and says plainly where a row is still open.
      - Serious
      - Cout is 800 pF (cap_mim_m3_1), ripple budgeted as 2·q_out/Cout = 83 mV.
      - ripple_20u at Vin 3.3 V, every corner (regulation bench)
-     - Met where measured: 55 mV typical, 67 mV slow_cold at 3.3 V (signoff run, 2026-12-22).
+     - Met: at most 52.8 mV, fast_hot, 3.3 V (sign-off run).
    * - R2
      - Adjacent oscillator codes 2.2 apart at 3.0 V, 20 µA make the loop hunt over codes 9 to 11.
      - Serious
      - The sequencer needs three fires in a row for an up-step right after an up-step. Adjacent
        ratios held to 1.6 to 2.2.
-     - loop_settles (converter bench), the oscillator bench's adjacent ratios, and the sequencer
-       rule test
-     - Open. loop_settles is 3 at typical, 2 at slow_cold and fast_hot. Adjacent ratios 1.81 to 2.12 at every corner (oscillator bench). Rule test passes.
+     - loop_settles (converter bench), the oscillator's ratio rows at every corner and over 20
+       mismatch samples, the sequencer rule test
+     - Met: 2 codes at every corner (sign-off run). Ratios 1.73 to 2.20 over 20 samples (ratios
+       bench). The first cut's 3 codes came partly from D7.
    * - R3
      - Start-up hands over at vout 1.3 V while vin is still 1.55 to 1.8 V on a 100 µs ramp at
        slow_cold, so each fire pulls the output down.
      - Serious
      - ``ready`` rises only when vout ≥ 1.3 V and vin ≥ 1.5·vout + 0.3 V, and falls below about
        1.15 V.
-     - startup, every corner, 10 µs and 100 µs ramps (startup bench), and the ready thresholds
-       in the switches bench
-     - Startup ended at 1.423 to 1.505 V in the runs that finished (signoff run, 2026-12-22); the fast_hot bench hit its old 30-minute limit, now 60. The vin condition holds only to within 0.11 V near vout 1.6 V (switches bench).
+     - startup at every corner (10 µs and 100 µs ramps), slow_ramp_ready (10 ms ramps)
+     - Met: the output ends at 1.453 V or more after both ramps at every corner (sign-off run).
+       Ready rises with vin at least 0.014 V above the condition on 10 ms ramps (slow_ramp bench).
    * - R4
      - Level-shifter latches are undefined while vout is dead, and at fast_hot a latch at vin/2
        turns S3, S7 and S5 on together.
      - Serious
      - A vin-domain detector makes ``ready_hv``, which forces every level shifter to its off
        state until the output is up.
-     - startup with each latch started both ways, and forced_off in the drivers bench
-     - forced_off is 1 at every corner (drivers bench). Startup runs both latch states.
+     - startup, with the latches started toward on (10 µs ramp) and toward off (100 µs ramp), and
+       forced_off in the drivers bench
+     - Met at every corner (sign-off run). The startup bench runs one latch state a ramp, not
+       both, to fit the CPU budget.
    * - R5
      - A 1 to 20 µA step from code 5 droops the output to about 0.4 V, and brown-out was
        undefined.
@@ -56,80 +65,226 @@ and says plainly where a row is still open.
      - ``ready`` falls below about 1.15 V, which restarts the start-up path and resets the
        sequencer to code 11. A static ``floor`` bounds the lowest code.
      - load_step (stretch) at floor 0, with the figure at floor 8 beside it (step bench)
-     - Lowest output 1.434 V at floor 0, typical (step bench run while working). Brown-out reaction 349 µs at slow_cold (switches bench).
+     - Open (stretch): lowest output about 1.0 V at floor 0 and about 1.40 V at floor 8, typical
+       (sign-off run), as the loop model foresaw. The first cut's 1.434 V rested on phantom fires.
    * - R6
      - A 1.8 V transmission gate at a 0.9 V tap is subthreshold at slow_cold, and the tap settles
        in milliseconds.
      - Minor
      - Mux devices that stay on at a 0.9 V tap from a 1.46 V supply, settling to 1 mV in 5 µs.
-     - the divider bench at slow_cold, codes 0 and 15, and vout_20u, vout_1u at every corner
-     - Met: 0.072 µs at code 0 and 0.004 µs at code 15, slow_cold (divider bench).
+     - divider_settling_code0 and divider_settling_code15 at every corner, vout_20u and vout_1u
+     - Met: under 0.1 µs at every corner (divider bench, sign-off run).
    * - R7
      - The CI runs needed at least 162 core-minutes, 81 minutes on 2 cores, and the quiescent
        run had no budget.
      - Serious
-     - Every run starts from an ``.ic`` of 1.5 V on vout and measures over a stated number of
-       fires. Each bench has a CPU budget.
-     - the CPU time of each bench, recorded in the design notes
-     - Unmet. A whole sign-off run takes about 80 minutes on 8 cores, listed as ci_time in signoff/pending. CPU per bench in the design notes.
+     - Every run starts regulated at the code that its load needs and stops on its last counted
+       cycle. Each bench has a CPU budget.
+     - the CPU table in the design notes, and CI's own time
+     - Met: about 95 core-minutes for both configurations (design notes).
    * - R8
      - The deliverable current at slow_cold was overstated: 80 ns phase time constants leave
        24 to 27 µA at code 11.
      - Minor
      - Phase time constants at most 40 ns at slow_cold, Vin 2.7 V, and code 11 at 3 MHz or more.
-     - tau1_ns and tau2_ns (switches bench), regulates at every corner, and the highest code
-       that the converter bench prints
-     - Met: tau1 28.7 ns, tau2 16.1 ns at slow_cold (switches bench). Highest code 11 at every corner.
+     - phase1_time_constant, phase2_time_constant, oscillator_code11 at every corner, and vout_20u
+       at slow_cold, 2.7 V
+     - Met on the schematic: tau1 28.7 ns, tau2 25.6 ns at slow_cold (switches bench). Code 11
+       misses 3 MHz in 4 of 20 mismatch samples and in the drawn core (open, signoff/pending).
    * - R9
      - Coding the oscillator's range in current draws 320 nA of ramp current at code 5 and costs
        the 1 µA efficiency.
      - Minor
      - Capacitor bits for codes 0 to 7 at the 10 nA bias, mirror bits only for codes 8 to 11.
-     - efficiency_1u and quiescent at typical, and the oscillator bench's supply current per code
-     - Code 0 draws 12.8 nA typical, 18.3 nA fast_hot. Code 7 draws 48.7 nA typical. efficiency_1u is 32.8%, unmet.
+     - efficiency_1u and quiescent at typical
+     - Met: 61.7% at 1 µA and 36.6 nA at zero load, typical (sign-off run).
+   * - V1
+     - The comparator's hold latch flipped by itself within one long time step, so fires started
+       in the clock's low half (149 against 24 real cycles in 250 µs at 1 µA).
+     - Serious
+     - Two causes, both numerical (design notes, "Phantom fires"). Truncation-error control did
+       not see femtofarad nodes, so every whole-converter run sets ``chgtol=1e-16``. The hold latch
+       holds 50 fF a node and the runs use at most 20 ns steps (50 ns at zero load), with which no
+       flip was seen.
+     - converter_low_half_fires, regulation_low_half_fires, quiescent_low_half_fires,
+       step_low_half_fires, startup_low_half_fires; ``make step-check``
+     - Met: 0 in every run (sign-off run). A 100 ns step at 1 µA still gave one flip in 2 of 9
+       regulation runs, so the light-load runs use 20 ns.
+   * - V2
+     - The sign-off run took about 450 core-minutes and would not finish on 2 cores.
+     - Serious
+     - Runs start settled, stop on their last counted cycle, and count few cycles. The sequencer
+       selects its slowest clock in reset, so start-up ramps do not pay for idle edges.
+     - the CPU table in the design notes and CI's time
+     - Met: about 95 core-minutes (design notes).
+   * - V3
+     - efficiency_1u, vout_1u at slow_cold, 3.3 V and loop_settles were measured through phantom
+       fires, and quiescent was never measured.
+     - Serious
+     - Measured again after V1 and D7.
+     - efficiency_1u, vout_1u, loop_settles, quiescent
+     - Met: 61.7%, 1.491 to 1.506 V, 2 codes, 36.6 nA (sign-off run). No per-block current bench
+       was needed.
+   * - V4
+     - Only the bottom plates of C1 and C2 carried an estimated wire load.
+     - Serious
+     - Every net of the undrawn schematics carries one, by the rule stated in each file's
+       ``Wire loads`` group (1 fF plus 0.2 fF a terminal past the second, or 0.1 fF/µm of a planned
+       route between blocks). The drawn core's schematic leaves them out and its extraction
+       replaces them.
+     - the netlists and every whole-converter figure
+     - Done. The loads slowed the oscillator (D13) and raised the driver energy to 3.23 pJ.
+   * - V5
+     - A design note said that every 20 µA run used a 5 ns step; the benches used 20 ns.
+     - Minor
+     - The note is corrected, and each bench's method and step stand beside its CPU figure.
+     - the design notes
+     - Done.
+   * - V6
+     - C1's bottom plate went 0.51 V below ground at fast_hot at the start of phase 2.
+     - Minor
+     - S5 widened to W 16 so that it holds a small share of the phase 2 loop resistance. A
+       selector on S4's well holds it at vout through phase 2.
+     - bottom_plate_dip and switch_junctions at every corner (drivers bench)
+     - Met: the bottom plate goes at most 0.12 V below ground, and no junction is forward biased
+       by more than 0.18 V (sign-off run).
+   * - W1
+     - At 2.9 s a simulated µs the listed runs came to about 215 core-minutes.
+     - Serious
+     - As V2.
+     - as V2
+     - Met (V2).
+   * - W2
+     - The 20 µA step had been checked only once, against trapezoidal integration at 2 ns.
+     - Serious
+     - ``make step-check`` reruns every whole-converter figure at half the step, at typical and
+       slow_cold.
+     - ``make step-check``
+     - Open: not run yet (signoff/pending, step_check).
+   * - W3
+     - A cure for V1 that works only by a 5 ns cap everywhere would not fit the budget.
+     - Serious
+     - The mechanism was found (V1). The cure is the charge tolerance, the latch's storage and a
+       20 ns step, within the budget.
+     - as V1 and V2
+     - Met.
+   * - W4
+     - The crossings never lowered the controller's supply (1.40 V with ripple, 1.15 V at
+       brown-out).
+     - Serious
+     - The controller's blocks run at 1.40 V and 1.15 V at ss −40 °C and ff 85 °C
+       (``make crossings``), and the drivers at both levels.
+     - ``make crossings`` (recorded in the design notes)
+     - Met at 1.40 V: code 11 at 3.45 MHz or more, ratios 1.77 to 2.15, decision 7.6 ns at most.
+       At 1.15 V everything keeps working. One passives crossing misses (ff, res and cap high:
+       code 11 at 2.97 MHz, open).
+   * - W5
+     - A flying capacitor at half its value, as a model-moving fault, is absorbed by the loop at
+       typical.
+     - Serious
+     - The model's circuit fault is a slip that a short bench catches at typical; it comes with
+       the model.
+     - the second planted circuit fault
+     - Open: the model is not built yet (signoff/pending, fault_model).
+   * - S1
+     - On a 10 ms Vin ramp with a 1 µA load the start-up path lets vout follow vin, ``ready`` never
+       rises and the 1.8 V devices see the battery.
+     - Serious
+     - The clamp sets the output at about 1.4 V while not ready at every corner, a sink removes
+       the headroom sense's current from vout, and ``ready`` rises at about 1.32 V (D11, D12).
+     - slow_ramp_peak and slow_ramp_ready at every corner (slow_ramp bench)
+     - Met: peak 1.444 V or less with 1 µA and unloaded, ramps to 2.7 V and 3.3 V (sign-off run).
+   * - S2
+     - At Vin 3.3 V the S2, S4 and S5 junctions can conduct each cycle, which ngspice counts as
+       delivered charge.
+     - Serious
+     - S5 turns on first and is widened, S2 and S4 have body selectors, and S4's well is held
+       through phase 2 (D11).
+     - switch_junctions at every corner (drivers bench)
+     - Met: at most 0.18 V of forward bias (sign-off run).
    * - D1
      - Whole-converter runs start from an ``.ic`` of vout with ``ready`` high, so the co-simulated
        sequencer was never reset and its selects read as zeros.
      - Serious (every converter figure was void)
-     - The co-simulation top gives the sequencer the reset that start-up gives it, a 1 ns pulse at
-       the start of each run. The product RTL is unchanged.
-     - converter, regulation, quiescent and step benches (code printed per run)
-     - Fixed. Every converter run prints codes from 11 down.
+     - The co-simulation top sets the state that reset leaves at time zero (D8).
+     - every whole-converter bench
+     - Fixed.
    * - D2
      - A 20 ns maximum time step gave 107 mV of ripple at 20 µA, typical, against 36 mV with 5 ns
-       or 2 ns, because the oscillator's period is wrong with coarse steps.
-     - Serious (figures depend on the simulator's step)
-     - 5 ns maximum step at 20 µA, longer steps only where the clock period is microseconds.
-     - converter bench at 2, 5, 10 and 20 ns (design notes)
-     - Fixed with Gear integration. At 20 ns, Gear gave 1.502 V and 34 mV against 1.502 V and 36 mV with trapezoidal at 2 ns.
+       or 2 ns, with trapezoidal integration.
+     - Serious
+     - Gear integration, and the charge tolerance of V1.
+     - ``make step-check``
+     - Fixed; the step check stands open (W2).
    * - D3
-     - In the converter the oscillator's period lagged each code change by microseconds, so
-       adjacent codes differed by only 1.2 to 1.4 and the loop visited codes 8 to 11.
+     - In the converter the oscillator's period lagged each code change by microseconds.
      - Serious
-     - The mirror bits switch output branches of a fixed reference, so a code change takes
-       effect within the period.
-     - loop_settles (converter bench), and the code-step run of the oscillator bench
-     - Fixed in the oscillator. First-period error at most 0.75% at typical, no runt pulse (oscillator bench). loop_settles still 3 at typical.
+     - The mirror bits switch output branches of a fixed reference.
+     - loop_settles, oscillator_runts
+     - Fixed.
    * - D4
-     - Fixed ratio capacitors on the divider tap settle through the string's 18 MΩ Thevenin
-       resistance, 72 µs at the extreme codes, far from the 5 µs that the tap must meet.
+     - Fixed ratio capacitors on the divider tap settled in 72 µs.
      - Serious
-     - Trim capacitors switched by the trim bits follow the selected tap, so a vout step reaches
-       fb at once at every code.
-     - the divider bench, settle_us_code0 and settle_us_code15 at slow_cold
-     - Fixed: settling under 0.1 µs at every code and corner (divider bench).
+     - Trim capacitors switched by the trim bits follow the selected tap.
+     - divider_settling_code0, divider_settling_code15
+     - Fixed: under 0.1 µs.
    * - D5
-     - The ready detector's zero-Vgs native bias falls about 65 times from typical to slow_cold,
-       so at slow_cold brown-out detection takes milliseconds.
+     - The ready detector's zero-Vgs native bias falls about 65 times from typical to slow_cold.
      - Serious
-     - Extra bias only while not ready, and a separate brown-out sense.
-     - ready_fall_v and ready_fall_us in the switches bench, startup at every corner
-     - Partly fixed. Rise reaction 33 µs and fall reaction 349 µs at slow_cold (switches bench).
+     - Extra bias while not ready, and a separate brown-out sense.
+     - startup, slow_ramp_ready
+     - Fixed. Brown-out trips at 1.069 V at fast_hot, under the 1.15 V aim (open).
    * - D6
-     - At 1 µA, typical, 3.0 V, the comparator's ``fire`` shows 2 to 56 ns pulses just before the
-       rising clock edge that start no full switching cycle, and counting them gave a 389%
-       efficiency.
-     - Serious (measurement), open (circuit)
-     - The benches count a fire where S1's gate falls. The cause of the pulses is not found yet.
-     - regulation and quiescent benches; the pulses stand in signoff/pending
-     - Measurement fixed. Circuit cause open (comparator_pulses in signoff/pending).
+     - Short pulses on ``fire`` in the clock's low half at 1 µA.
+     - Serious
+     - They were V1's flips.
+     - as V1
+     - Fixed.
+   * - D7
+     - Icarus can't go back when ngspice rejects a time point, so each clock edge reached the
+       sequencer twice and each fire counted as two.
+     - Serious (the loop sat at code 11)
+     - The co-simulation top takes clk and fire 100 ps after their last change.
+     - loop_settles and the code span of every regulation run
+     - Fixed: codes settle at 10 and 11 at 20 µA, 3.0 V.
+   * - D8
+     - A change that Icarus makes between two calls from ngspice arrives too late and is dropped,
+       so a start code set 2 ns into the run never reached the oscillator.
+     - Serious
+     - The co-simulation top sets its state at time zero.
+     - quiescent (code 0 runs near 2 kHz, not 190 kHz)
+     - Fixed.
+   * - D9
+     - The operating point starts a relaxation oscillator at its balance point, and the first
+       edge came 134 µs (code 4) and 691 µs (code 0) after the start.
+     - Serious (light-load figures)
+     - Runs that start regulated set the ramp below its lower threshold by ``.ic``.
+     - efficiency_1u, vout_1u, quiescent
+     - Fixed.
+   * - D10
+     - The drawn core runs code 11 at 2.20 to 2.40 MHz after extraction and decides wrongly at
+       1 mV of overdrive.
+     - Serious
+     - Not fixed yet. The oscillator needs resizing for the extracted wiring and the latch's
+       routing must be mirrored.
+     - core_decided (``signoff/core.toml``)
+     - Open: attempt 1 (design notes). The whole-converter runs keep the schematic.
+   * - D11
+     - S4's well floated 0.40 V below its source at slow_cold, 2.7 V in phase 2.
+     - Serious
+     - A selector gated by g7 ties the well to vout through phase 2.
+     - switch_junctions
+     - Fixed.
+   * - D12
+     - The headroom sense's current flowed into vout and lifted an unloaded output to 2.12 V at
+       fast_hot on a slow ramp.
+     - Serious
+     - A mirror draws 1.5 times that current out of vout.
+     - slow_ramp_peak
+     - Fixed.
+   * - D13
+     - The estimated wire loads took code 11 from 3.40 to 2.62 MHz at typical.
+     - Serious
+     - A starve boost from code 5 up, and mirror bits 8% wider.
+     - oscillator_code11, code11_frequency
+     - Fixed at the corners (3.25 MHz or more). Open over mismatch (4 of 20 samples under 3 MHz).

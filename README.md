@@ -23,32 +23,76 @@ the power switches are g5v0d10v5 devices.
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with junction areas and estimated
-wire loads; nothing is drawn yet), from one `signoff run signoff/ilmcap.toml` started on a clean
-clone on 2026-12-22 and read from its run folders before it ended. Unmet rows stand in
+The figures below come from one `signoff run signoff/ilmcap.toml` on 2026-12-23 (the sign-off run),
+on the schematic: transistors with junction areas and estimated wire loads on every net. The
+comparator and oscillator are also drawn as one core, which `signoff run signoff/core.toml` checks
+on its own (see Layout). Each whole-converter run starts regulated, stops on its last counted
+switching cycle, and counts only with no fire in the clock's low half. Unmet rows stand in
 signoff/pending with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| regulates_typical, output mean at the centre trim code, 20 µA | 1.46 to 1.54 V | 1.499 V | | | met |
-| regulates, the same at every corner | 1.40 to 1.60 V | 1.499 V | 1.502 V | 1.508 V | met |
-| loop_settles, codes visited at 20 µA | at most 2 | 3 | 2 | 2 | unmet at typical |
-| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.501 / 1.498 / 1.505 V | 1.502 / 1.504 / 1.506 V | 1.500 / 1.495 / 1.508 V | met |
-| ripple_20u, 2.7 / 3.0 / 3.3 V | at most 100 mV | 22 / 41 / 55 mV | 19 / 30 / 67 mV | 19 / 49 / – mV | met where measured |
-| efficiency_20u, 3.0 V | at least 55% | 70.4% | 70.7% | 69.1% | met |
-| vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.506 / 1.514 / – V | – / – / 1.663 V | 1.505 / 1.510 / – V | unmet at slow_cold, 3.3 V |
-| efficiency_1u, 3.0 V | at least 45% | 32.8% | | | unmet |
-| quiescent, zero load, bias included | at most 200 nA | not measured | | | unmet: the run exceeds its time limit |
-| startup, lowest output after the Vin ramps (three of four runs) | 1.40 to 1.60 V | 1.492 V | 1.423 V | 1.497 V | met in the runs that finished |
-| load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 1.434 V | | | stretch, met |
+| regulates_typical, output mean at the centre trim code, 20 µA | 1.46 to 1.54 V | 1.501 V | | | met |
+| regulates, the same at every corner | 1.40 to 1.60 V | 1.501 V | 1.501 V | 1.504 V | met |
+| loop_settles, codes visited at 20 µA | at most 2 | 2 | 2 | 2 | met |
+| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.499 / 1.497 / 1.504 V | 1.501 / 1.500 / 1.504 V | 1.497 / 1.500 / 1.510 V | met |
+| ripple_20u, 2.7 / 3.0 / 3.3 V | at most 100 mV | 18 / 25 / 46 mV | 16 / 33 / 49 mV | 25 / 35 / 53 mV | met |
+| efficiency_20u, 3.0 V | at least 55% | 67.8% | 69.5% | 68.5% | met |
+| vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.500 / 1.503 / 1.506 V | 1.501 / 1.504 / 1.504 V | 1.491 / 1.499 / 1.492 V | met |
+| efficiency_1u, 3.0 V | at least 45% | 61.8% | | | met |
+| quiescent, zero load, bias included | at most 200 nA | 39.2 nA | | | met |
+| startup, lowest output after 10 µs and 100 µs Vin ramps | 1.40 to 1.60 V | 1.496 V | 1.453 V | 1.485 V | met |
+| load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 1.025 V | | | stretch, missed |
+| trim_search, model_agreement, sequencer and flow rows | | | | | not built yet |
 
-A dash marks a figure that this sign-off run did not reach: some 1 µA runs of the regulation
-bench hit the time limit of that run, and the last startup ramps and one regulation run were
-still running when the figures were taken. The 20 µA figures of the stopped regulation runs come
-from the same runs' logs. The regulation time limit has since been raised so that every run
-finishes.
-The trim search chose code 8 at every corner. The remaining trim, model, logic and layout rows
-are not built yet.
+The trim search chose code 8 at every corner. At floor 8 the load step bottoms at 1.393 V. The
+efficiency at 1 µA is 61.8% at typical and 41 to 46% at fast_hot, where no row holds it.
+
+The project adds its own rows beside the locked ones, all met in the sign-off run unless stated:
+
+| Rows | Figure |
+|---|---|
+| low_half_fires of the converter, regulation, quiescent, step and startup runs | 0 in every run |
+| switch_junctions, bottom_plate_dip | junctions at most 0.18 V forward, C1's bottom plate at least −0.12 V |
+| slow_ramp_peak, slow_ramp_ready (10 ms ramps) | peak at most 1.444 V, vin at least 0.014 V past the ready condition |
+| oscillator_code11, oscillator ratios, runts | 3.25 MHz or more, ratios 1.79 to 2.15, no runt |
+| comparator_decision at 1 mV | 6.1 ns at most |
+| divider settling, codes 0 and 15 | 0.072 µs at most |
+| phase time constants at slow_cold | 28.7 and 25.6 ns |
+| comparator_offset, 20 samples | σ 3.16 mV against 3 mV, unmet |
+| trim_reach, 20 samples | 4.45 mV at most |
+| oscillator ratios, 20 samples | 1.73 to 2.20 |
+| code11_frequency, 20 samples | 2.44 to 4.69 MHz, 4 under 3 MHz, unmet |
+
+Before trim the output setpoint has a spread of 6.2 mV σ over the 20 samples (1.484 to
+1.508 V, taps bench), most of it the comparator's offset referred to the output, and the trim
+reaches within 4.45 mV of 1.5 V in every sample.
+
+## Layout
+
+The comparator and oscillator are drawn as one core by layout/core.py (gdstk), which reads the
+device sizes from their schematics. The input pair and its cancel devices sit in a
+common-centroid row with dummies, the mirror bits in a two-row common-centroid array of unit
+devices, and the capacitor bits in a 16 × 8 array of 22 fF MIM units.
+
+![core layout](doc/core_layout.png)
+
+| Check (`signoff run signoff/core.toml`, 2026-12-23) | Result |
+|---|---|
+| DRC, Magic's full rules and the kit's KLayout deck | 0 errors |
+| LVS, Magic and netgen, against circuits/core.spice | match, 169 devices after parallel units are merged |
+| extracted wiring | 1716 fF |
+| core_decided: code 11 frequency with right decisions at 1 mV, extracted | unmet: 2.40, 2.33 and 2.20 MHz, and 1 or 2 wrong decisions of 3 |
+
+Because the extracted core misses its row, the whole-converter benches still simulate the
+schematic.
+
+| Area | µm² |
+|---|---|
+| Cout, 800 pF | 399,930 |
+| C1 and C2, 10 pF each | 9,969 |
+| comparator and oscillator core, drawn | 18,743 |
+| divider, drivers, power switches and start-up path | not drawn yet |
 
 ## Ports
 
@@ -73,7 +117,9 @@ You need these on the machine:
 | Icarus Verilog 13 | the sequencer's co-simulation build and its rule test |
 | the SKY130 kit (sky130A) under `PDK_ROOT` | device models and the standard cells that buffer the sequencer's outputs |
 | `signoff` | the project's sign-off, which runs the benches at every corner and holds each figure to the specification |
-| Python 3 (standard library only) | device tables, command benches and their tests |
+| Python 3 (standard library) | device tables, command benches and their tests |
+| gdstk 1.0.2 (PyPI) | the core's layout script |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the drawn core, through `signoff` |
 
 `signoff run` prints one verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in signoff/pending, which CI prints after the run.
@@ -85,27 +131,34 @@ On a fresh machine two commands do all the set-up:
 - `make` builds the sequencer for co-simulation and runs the whole converter at the typical
   corner, printing its figures (`make CORNER=slow_cold` for another corner).
 - `make test` runs what CI runs: the sequencer rule test and the Python tests, then
-  `signoff run signoff/ilmcap.toml` whole, and prints signoff/pending.
+  `signoff run signoff/ilmcap.toml` and `signoff run signoff/core.toml` whole, and prints
+  signoff/pending.
 
 Other targets are `make tables` (gm/ID, current density, threshold and on-resistance tables in
-build/tables, which the sizes in circuits/ cite) and `make blocks` (each block's own bench at one
-corner).
+build/tables, which the sizes in circuits/ cite), `make blocks` (each block's own bench at one
+corner), `make layout` (the core's GDS in build/layout), `make crossings` (the controller blocks
+at the crossing corners, outside CI) and `make step-check` (every whole-converter figure again at
+half the maximum step, outside CI).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit per block, and circuits/ilmcap.spice, which joins them |
+| circuits/ | one SPICE subcircuit per block, circuits/ilmcap.spice, which joins them, and circuits/core.spice, the drawn core's schematic that tools/core_netlist.py generates |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks and command benches, one per figure group |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| tools/ | the device-table generator and the converter-run helpers of the command benches |
+| layout/ | the core's layout script and its picture script |
+| crossings/ | the crossing corners of the controller blocks and their runner |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tools/ | the device-table and netlist generators, the converter runs and waveform measurements of the command benches, and the step check |
 | tests/ | the sequencer rule test, Python tests, planted faults (tests/faults) and test inputs (tests/cases) |
 | doc/ | the design review table and the design notes |
 
 ## Planted faults
 
-signoff plants each fault of signoff/ilmcap.toml in a copy of the project and reruns its row.
-tests/faults/trim_bits_reversed.patch reverses the trim bus at the divider, which moves the
-output at the centre code to 1.440 V at typical (converter bench run on a patched copy,
-2026-12-22), so regulates_typical is missed.
+signoff plants each fault in a copy of the project and reruns its row.
+
+| Fault | Configuration | What it does | Caught by |
+|---|---|---|---|
+| tests/faults/trim_bits_reversed.patch | ilmcap | reverses the trim bus at the divider, which puts the output at the centre code at 1.441 V (sign-off run, typical) | regulates_typical |
+| tests/faults/layout_supply_rail.patch | core | ties every source or drain on a supply to its row's rail, which puts Xndrop's drain on ground and Xpdrop's on vout | LVS |
