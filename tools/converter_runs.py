@@ -182,7 +182,7 @@ def settings():
         raise RunError(f"{error.args[0]} is not set; run the bench through signoff") from error
 
 
-def converter_run(name, vin, temp, load, trim, settle_cycles, measured_cycles, floor=0, max_step=20e-9,
+def converter_run(name, vin, temp, load, trim, settle_cycles, measured_cycles, floor=0, max_step=10e-9,
                   start_code=None):
     """Run the converter at a steady load and measure it over counted switching cycles.
 

@@ -61,7 +61,8 @@ def run_bench(bench, corner, vin, scale, out):
     environment = dict(os.environ, ILMCAP_STEP_SCALE=str(scale))
     print(f"step check: {bench} at {corner}, step scale {scale}", flush=True)
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    folder = os.path.join(ROOT, "build", "signoff", f"ilmcap.sim.{bench}", "spec", bench, corner)
+    where = corner if vin is None else f"{corner}_vdd_{vin}"
+    folder = os.path.join(ROOT, "build", "signoff", f"ilmcap.sim.{bench}", "spec", bench, where)
     label = f"{bench}_{corner}_{scale}"
     with open(os.path.join(out, f"{label}.out"), "w") as handle:
         handle.write(result.stdout + result.stderr)
@@ -105,12 +106,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "step_check"))
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--bench", action="append", help="check only this bench (may be repeated)")
     arguments = parser.parse_args()
     os.makedirs(arguments.out, exist_ok=True)
 
     # Group runs by bench, since signoff empties a bench's folder at each run
     benches = {}
     for bench, corner, vin in RUNS:
+        if arguments.bench and bench not in arguments.bench:
+            continue
         benches.setdefault(bench, []).append((corner, vin))
 
     report = []
@@ -123,7 +127,8 @@ def main():
             failures += count
 
     report.sort()
-    with open(os.path.join(arguments.out, "report.txt"), "w") as handle:
+    name = "report.txt" if not arguments.bench else f"report_{'_'.join(arguments.bench)}.txt"
+    with open(os.path.join(arguments.out, name), "w") as handle:
         handle.write("\n".join(report) + "\n")
     print("\n".join(report))
     print(f"step check: {failures} figures moved past their bound or did not run")
