@@ -332,6 +332,48 @@ Zero load comes in single pulses
    input current is averaged over whole intervals between the starts of two bursts of cycles, not
    over a number of cycles.
 
+Step halving
+------------
+
+``make step-check`` runs each whole-converter bench at its own maximum step and again at half
+of it, at typical and slow_cold (the regulation bench at Vin 3.0 V), and compares every figure
+(tools/step_check.py, its report in build/step_check). It was run on 2026-12-23 on the benches as
+they now stand. Output levels moved by at most 0.82 mV (the load step's lowest output) and
+efficiencies by at most 0.16 points, against 2 mV and 1 point. With a 20 ns step at 20 µA the
+converter's efficiency at slow_cold had moved by 2.9 points (70.1% against 72.9% at 10 ns), while
+5 ns gave 72.8%, so the 20 µA runs now use 10 ns, which cost no more CPU than 20 ns, since the
+clock edges set the number of points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical, at the bench step and at half
+     - slow_cold, at the bench step and at half
+   * - converter vout_v (10 ns)
+     - 1.50073, 1.50063 V
+     - 1.50073, 1.50066 V
+   * - converter eff_pct
+     - 66.95, 66.82%
+     - 72.92, 72.79%
+   * - regulation vout_20u_v, eff_20u_pct (10 ns)
+     - 1.49696, 1.49687 V; 67.78, 67.63%
+     - 1.50049, 1.50049 V; 69.45, 69.29%
+   * - regulation vout_1u_v, eff_1u_pct (20 ns)
+     - 1.50322, 1.50325 V; 61.84, 61.77%
+     - 1.50387, 1.50390 V; 64.59, 64.51%
+   * - quiescent iin_na, lowest and highest output (50 ns)
+     - 39.157, 39.161 nA; 1.4922, 1.4922 V; 1.5194, 1.5194 V
+     -
+   * - step vout_min_v, floor 8 (20 ns)
+     - 1.02515, 1.02597 V; 1.39320, 1.39238 V
+     -
+   * - startup vout_end_v, peak (50 ns)
+     - 1.49616, 1.49615 V; 1.51513, 1.51515 V
+     - 1.45283, 1.45283 V; 1.48548, 1.48549 V
+
+Every run of the check counted no fire in the clock's low half.
+
 Crossings
 ---------
 
@@ -446,13 +488,13 @@ corner, made while the blocks were worked on (2026-12-22), on the same shared ma
      - CPU in all
      - Plan's budget per run
    * - converter (20 µA, 5 + 10 cycles)
-     - 20 ns
+     - 10 ns
      - 3 corners, and 3 more for the planted fault
      - 145 to 158 s
      - 15 min
      - 2 min
    * - regulation (5 trim trials of 1 + 3 cycles, 20 µA 2 + 8, 1 µA 2 + 5)
-     - 20 ns
+     - 10 ns, 20 ns at 1 µA
      - 3 corners × 3 Vin
      - 253 to 365 s
      - 47 min

@@ -104,8 +104,8 @@ says so and stands in signoff/pending.
      - Serious
      - Two causes, both numerical (design notes, "Phantom fires"). Truncation-error control did
        not see femtofarad nodes, so every whole-converter run sets ``chgtol=1e-16``. The hold latch
-       holds 50 fF a node and the runs use at most 20 ns steps (50 ns at zero load), with which no
-       flip was seen.
+       holds 50 fF a node, and the runs use steps of 10 ns at 20 µA, 20 ns at 1 µA and in the load
+       step, and 50 ns at zero load and in start-up, with which no flip was seen.
      - converter_low_half_fires, regulation_low_half_fires, quiescent_low_half_fires,
        step_low_half_fires, startup_low_half_fires; ``make step-check``
      - Met: 0 in every run (sign-off run). A 100 ns step at 1 µA still gave one flip in 2 of 9
@@ -160,7 +160,8 @@ says so and stands in signoff/pending.
      - ``make step-check`` reruns every whole-converter figure at half the step, at typical and
        slow_cold.
      - ``make step-check``
-     - Open: not run yet (signoff/pending, step_check).
+     - Met: outputs moved by at most 0.82 mV and efficiencies by 0.16 points (step check,
+       2026-12-23). The 20 µA runs moved to a 10 ns step for it (design notes).
    * - W3
      - A cure for V1 that works only by a 5 ns cap everywhere would not fit the budget.
      - Serious
@@ -215,7 +216,7 @@ says so and stands in signoff/pending.
      - Serious
      - Gear integration, and the charge tolerance of V1.
      - ``make step-check``
-     - Fixed; the step check stands open (W2).
+     - Fixed (W2).
    * - D3
      - In the converter the oscillator's period lagged each code change by microseconds.
      - Serious
