@@ -94,12 +94,13 @@ Xnkdiode nk nk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 
 * Ramp current
 * minimum, about 26 kohm at Vsg 1.5 V between the L 0.15 and L 0.5 rows (pfet_01v8 typical summary), 4 mV at 160 nA
 Xpdir psrc a vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 2 L 2 lvt: four units, 5 nA/um at codes 0 to 7 and 80 nA/um at code 11, Vsg 0.33 to 0.49 V (pfet_01v8_lvt typical table, L 2)
-Xpramp ramp pk psrc vout sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2.75 L 2 lvt: five and a half units, 5 nA/um at codes 0 to 7 and 80 nA/um at code 11, Vsg 0.33 to 0.49 V (pfet_01v8_lvt typical table, L 2)
+* The drawn ramp carries 11 fF of wiring against the 4.8 fF estimate, which held the extracted core's code 11 at 2.66 MHz at fast_hot with four units; five and a half give 3.17 MHz with the boost below, while code 0 stays at 14.7 nA at typical, as the faster ramp spends less time in the trigger's crossover (core and oscillator benches)
+Xpramp ramp pk psrc vout sky130_fd_pr__pfet_01v8_lvt w=2.75 l=2 nf=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 * minimum, 2.3 kohm at Vgs 1.5 V (nfet_01v8 typical summary, L 0.15)
 Xndir nsrc a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 2 L 2: four units, 80 nA/um at code 11, Vgs 0.54 V (nfet_01v8 typical table, L 2)
-Xnramp ramp nk nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2.75 L 2: five and a half units, as Xpramp, 80 nA/um at code 11, Vgs 0.54 V (nfet_01v8 typical table, L 2)
+Xnramp ramp nk nsrc vss sky130_fd_pr__nfet_01v8 w=2.75 l=2 nf=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 
 * Starved Schmitt trigger
 * W 1 L 2 lvt: two units, 5 nA at codes 0 to 7 and 80 nA at code 11 (pfet_01v8_lvt typical table, L 2)
@@ -109,12 +110,12 @@ Xnbot sb nk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58
 
 * Starve boost from code 5 up
 * The wire loads on the trigger's nodes slow its output swing, which then takes a large share of the short periods, so code 11 fell to 2.2 MHz at fast_hot and code 7 lost its full swing at slow_cold. Tripling the starve current from code 5 up restores both, and codes 0 to 4, where the 1 uA and zero-load runs sit, keep the 5 nA trigger.
-* W 2 L 2 lvt: four units beside Xptop (pfet_01v8_lvt typical table, L 2)
-Xptopboost stboost pk vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2.5 L 2 lvt: five units beside Xptop (pfet_01v8_lvt typical table, L 2), the fifth for the faster ramp, which with four let code 7 run 2.17 times code 6 at slow_cold
+Xptopboost stboost pk vout vout sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * L 0.35: on for c2 low, off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpboost st c2 stboost vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 2 L 2: four units beside Xnbot (nfet_01v8 typical table, L 2)
-Xnbotboost sbboost nk vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2.5 L 2: five units beside Xnbot (nfet_01v8 typical table, L 2), as Xptopboost
+Xnbotboost sbboost nk vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), on for c2 low
 Xnboost sb cn2 sbboost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -42,30 +42,51 @@ BLOCKS = {
 # Rows run from the bottom up. A name given k times is drawn as k equal
 # units of its schematic width, ~ mirrors a device left to right, and a
 # dummy takes the size and type of its neighbour. A segment that starts
-# with @axis is centred on the comparator's axis. A flipped row has its
-# rail on top, so that its devices face those of the row above.
-COMPARATOR_AXIS = 88
+# with @axis is centred on the comparator's axis, and one that starts with
+# @mirror is also drawn and routed as its own mirror image about it. The
+# devices after a bar form a quiet stretch, which other nets' spines keep
+# off. A flipped row has its rail on top, so that its devices face those of
+# the row above.
+# The input pair is split about the axis rather than interleaved: 0.05 fF
+# more on one drain gave the comparator an offset of about 1 mV, which only a
+# mirrored route holds, while a gradient over the pair's 12 um gives far less.
+# The oscillator's capacitor switches sit at the left end beside the base
+# capacitor, with the ramp devices and the trigger inputs right after them,
+# since each femtofarad on ramp or sch cost code 11 2 to 4% after extraction.
+COMPARATOR_AXIS = 76
 ROWS = [
     ("n", ["dummy Xnbit3 Xnbit2 Xnbit3 Xnbias Xnbit1 Xnbit0 Xnbias Xnbit3 Xnbit2 Xnbit3 dummy"]),
     ("n", ["dummy Xnbit3 Xnbit2 Xnbit3 Xnbias Xnref Xnbit1 Xnbias Xnbit3 Xnbit2 Xnbit3 dummy"]),
     ("n", ["Xndrain0 Xnsource0 Xnsource1 Xnsteer1 Xndump1 Xnidlea1 Xnidleb1 Xnsource2 Xnsteer2"
            " Xndump2 Xnidlea2 Xnidleb2 Xnsource3 Xnsteer3 Xndump3 Xnidlea3 Xnidleb3 Xnm0inv Xnmid"
-           " Xnmidbias Xnhold0 Xncinv0 Xnhold1 Xncinv1 Xnhold2 Xncinv2 Xnhold3 Xncinv3 Xnhold4"
-           " Xncinv4 Xnhold5 Xncinv5 Xnhold6 Xncinv6",
+           " Xnmidbias",
            "@axis Xclk1n Xclk2n Xclkkn Xsrq1n Xsrq2n Xsrn2n Xsrn1n Xdummyn Xaoin1 Xaoin2 Xaoin3 Xdrvn"]),
-    ("p", ["Xpidlea1 Xpidleb1 Xpidlea2 Xpidleb2 Xpidlea3 Xpidleb3 Xpm0inv Xpmid Xpcinv0 Xpcinv1"
-           " Xpcinv2 Xpcinv3 Xpcinv4 Xpcinv5 Xpcinv6",
-           "@axis Xclk1p Xclk2p Xclkkp Xsrq1p Xsrq2p Xsrn2p Xsrn1p Xdummyp Xaoip1 Xaoip2 Xaoip3 Xdrvp"]),
-    ("n", ["dummy Xnkdiode dummy",
-           "@axis dummy Xcancelp Xinp Xinn Xcanceln ~Xcanceln ~Xinn ~Xinp ~Xcancelp dummy"]),
-    ("p", ["dummy Xpref Xpnref Xpdump dummy",
-           "@axis Xinvap Xresetda Xresetoa Xlatchpa Xresett ~Xlatchpb ~Xresetob ~Xresetdb ~Xinvbp"]),
-    ("n", ["Xncon6 Xncon5 Xncon4 Xncon0 Xncon1 Xncon2 Xncon3 Xnramp Xndir Xninv1 Xnin2 Xnin1 Xnfb"
-           " Xndrop Xnbot Xnboost Xnbotboost Xninv2 Xninv4",
-           "@axis Xinvan Xlatchna Xtail ~Xlatchnb ~Xinvbn"], "flipped"),
-    ("p", ["Xpcon6 Xpcon5 Xpcon4 Xpcon0 Xpcon1 Xpcon2 Xpcon3 Xpramp Xpdir Xpinv1 Xpin2 Xpin1 Xpfb"
-           " Xpdrop Xptop Xpboost Xptopboost Xpinv2 Xpinv4"]),
+    ("p", ["Xpidlea1 Xpidleb1 Xpidlea2 Xpidleb2 Xpidlea3 Xpidleb3 Xpm0inv Xpmid",
+           "@axis Xresett Xclk1p Xclk2p Xclkkp Xsrq1p Xsrq2p Xsrn2p Xsrn1p Xdummyp Xaoip1 Xaoip2"
+           " Xaoip3 Xdrvp"]),
+    ("n", ["Xnhold6 Xncinv6 Xnhold5 Xncinv5 Xnhold4 Xncinv4 Xnhold0 Xncinv0 Xnhold1 Xncinv1"
+           " Xnhold2 Xncinv2 Xnhold3 Xncinv3 dummy Xnkdiode dummy",
+           "@mirror dummy Xcanceln Xinn ~Xinn Xinp ~Xinp ~Xcancelp dummy"]),
+    ("p", ["Xpcinv6 Xpcinv5 Xpcinv4 Xpcinv0 Xpcinv1 Xpcinv2 Xpcinv3 dummy Xpref Xpnref Xpdump"
+           " dummy",
+           "@mirror Xinvbp Xresetdb Xresetob Xlatchpb ~Xlatchpa ~Xresetoa ~Xresetda ~Xinvap"]),
+    ("n", ["Xncon6 ~Xncon5 Xncon4 ~Xncon0 Xncon1 ~Xncon2 Xncon3 ~Xnramp ~Xndir | Xnin1 Xnin2 Xnfb"
+           " Xninv1 Xndrop Xninv2 Xninv4 Xnbot Xnboost Xnbotboost",
+           "@mirror Xinvbn Xtail Xlatchnb ~Xlatchna ~Xtail ~Xinvan"], "flipped"),
+    ("p", ["Xpcon6 ~Xpcon5 Xpcon4 ~Xpcon0 Xpcon1 ~Xpcon2 Xpcon3 ~Xpramp ~Xpdir | Xpin1 Xpin2 Xpfb"
+           " Xpinv1 Xpdrop Xpinv2 Xpinv4 Xptop Xpboost Xptopboost"]),
 ]
+
+# Mirrored routing
+# Each pair is a left net and its right twin in the mirrored rows. A pair's
+# spines stand at equal distances either side of the axis, the axis net's
+# spine on the axis, and a twinned net gets one spine each side. A mirrored
+# segment is also a quiet stretch, and spines keep KEEP_OUT from its ends.
+MIRRORED = [("dinn", "dinp"), ("outb", "outa"), ("decb", "deca"), ("inn", "inp")]
+PARTNER = {a: b for pair in MIRRORED for a, b in (pair, pair[::-1])}
+AXIS_NET = "tail"
+TWINNED = {"clkb", "clkk"}
+KEEP_OUT = 1.5
 
 
 # Capacitor band
@@ -79,22 +100,32 @@ BIT_COLUMNS = 16
 DECOUPLING = {"inp": 22.25, "ibias": 22.5}
 SMALL = {"held": 5.0, "heldn": 5.0}
 BASE = ("ramp", 1.3)
+SEAM = "ramp"
 CAP_GAP = 1.4
 
 # Routing
+# The ramp runs on one track in the seam between the rails of its back to
+# back rows, with the two tracks next to it in each row kept empty, rather
+# than on a track over each rail. A capacitor exit that would cross a quiet
+# stretch jogs over the top of the rows in metal 3.
 # Source and drain pins sit 0.56 um from the gate, twice the minimum
 # spacing of their metal 2 columns, to halve the coupling between them.
 # Nets in PRIORITY take the lowest tracks, nearest their pins, and a
 # guarded net keeps the tracks beside it empty over its length, because
-# neighbouring metal 3 tracks couple about 0.1 fF/um.
+# neighbouring metal 3 tracks couple about 0.1 fF/um. The comparator's tail
+# comes first, so that in the pair's row it lies between the pair's drains
+# and the logic's tracks in the row below.
 PIN_OFFSET = 0.56
-PRIORITY = ["inp", "inn", "ramp", "sch", "st", "sb", "a", "x", "y", "ctop0", "ctop1", "ctop2",
+PRIORITY = ["tail", "dinn", "dinp", "outb", "outa", "clkb", "decb", "deca", ("outb", "cross"),
+            ("outa", "cross"), "inp", "inn", "sch", "st", "sb", "a", "x", "y", "ctop0", "ctop1", "ctop2",
             "ctop3"]
-GUARDED = {"inp", "inn", "ramp", "sch", "st", "sb", "a", "x", "y"}
+GUARDED = {"inp", "inn", "sch", "a"}
 TRACK_PITCH = 0.63
 SPINE_PITCH = 1.0
 LINE_PITCH = 1.0
 DEVICE_GAP = 0.3
+AXIS_GAP = 1.0
+JOIN = 1.2
 
 top = gdstk.Cell("core")
 
@@ -167,8 +198,10 @@ class Row:
         self.kind, self.index, self.flipped = kind, index, flipped
         self.rail = "vss" if kind == "n" else "vout"
         self.cell = gdstk.Cell(f"row{index}")
-        self.pins = []
+        self.pins, self.contacts = [], []
         self.tallest = 0.0
+        self.mirrored = None
+        self.quiet = []
 
 
 def footprint(device):
@@ -197,7 +230,11 @@ def transistor(row, x, device, flip):
     box(LI, x - 0.17, top_edge + 0.235, x + 0.17, top_edge + 0.405, cell)
     box(MCON, x - 0.085, top_edge + 0.235, x + 0.085, top_edge + 0.405, cell)
     box(MET1, x - 0.16, top_edge + 0.19, x + 0.16, top_edge + 0.45, cell)
-    row.pins.append((gate, x, top_edge + 0.32))
+    if gate == row.rail and half >= 0.3:
+        # Tie a dummy's gate down across its channel, where its long gate leaves room
+        box(MET1, x - 0.16, 0.2, x + 0.16, top_edge + 0.45, cell)
+    else:
+        row.pins.append((gate, x, top_edge + 0.32))
     if device.lvt:
         box(LVTN, x - half - 0.18, yb - 0.18, x + half + 0.18, top_edge + 0.18, cell)
 
@@ -225,8 +262,21 @@ def transistor(row, x, device, flip):
         else:
             xp = x + side * column
             box(MET1, min(xc, xp) - 0.13, middle - 0.16, max(xc, xp) + 0.13, middle + 0.16, cell)
-            row.pins.append((net, xp, middle))
+            row.contacts.append((net, xp, middle))
     row.tallest = max(row.tallest, width)
+
+
+def join_contacts(row):
+    # Join facing sources and drains of neighbouring devices on one net into a single pin
+    joined = []
+    for net, x, y in sorted(row.contacts, key=lambda contact: contact[1]):
+        if joined and joined[-1][:3] == (net, y, False) and x - joined[-1][3] < JOIN:
+            left_x = joined[-1][3]
+            box(MET1, left_x - 0.13, y - 0.16, x + 0.13, y + 0.16, row.cell)
+            joined[-1] = (net, y, True, (left_x + x) / 2)
+        else:
+            joined.append((net, y, False, x))
+    row.pins.extend((net, x, y) for net, y, _, x in joined)
 
 
 def expand(devices, names, units):
@@ -262,43 +312,136 @@ def place_rows(devices):
         row = Row(kind, index, bool(flag))
         cursor = 0.5
         for segment in segments:
-            if segment.startswith("@axis"):
-                entries = expand(devices, segment[6:], units)
-                span = sum(2 * footprint(d) for d, _ in entries) + DEVICE_GAP * (len(entries) - 1)
+            anchor, names = segment.split(" ", 1) if segment.startswith("@") else ("", segment)
+            loud, _, quiet = names.partition("|")
+            entries = expand(devices, loud + quiet, units)
+            quiet_from = len(entries) - len(quiet.split())
+            gaps = [DEVICE_GAP] * (len(entries) - 1)
+            if anchor == "@mirror":
+                # Leave room at the axis for the two halves' pins to keep apart on one track
+                gaps[len(gaps) // 2] = AXIS_GAP
+            if anchor:
+                span = sum(2 * footprint(d) for d, _ in entries) + sum(gaps)
                 assert COMPARATOR_AXIS - span / 2 >= cursor, "comparator segment overlaps"
                 cursor = COMPARATOR_AXIS - span / 2
-            else:
-                entries = expand(devices, segment, units)
+            if anchor == "@mirror":
+                assert all(footprint(a) == footprint(b) and (a.name == "dummy" or fa != fb)
+                           for (a, fa), (b, fb) in zip(entries, reversed(entries))), \
+                    f"row {index} is not its own mirror image"
+                row.mirrored = (cursor, cursor + span)
+                row.quiet.append(row.mirrored)
             assert all(d.kind == kind for d, _ in entries), f"wrong device kind in {segment}"
-            for device, flip in entries:
+            for position, ((device, flip), gap) in enumerate(zip(entries, gaps + [DEVICE_GAP])):
+                if position == quiet_from:
+                    quiet_start = cursor
                 half = footprint(device)
                 transistor(row, cursor + half, device, flip)
-                cursor += 2 * half + DEVICE_GAP
+                cursor += 2 * half + gap
+            if quiet:
+                row.quiet.append((quiet_start, cursor - DEVICE_GAP))
+        join_contacts(row)
         row.right = cursor
         rows.append(row)
     return rows
 
 
-def intervals_to_tracks(intervals):
-    # Pack net intervals onto tracks, priority nets first, then leftmost first
-    def rank(interval):
-        net = interval[2]
-        return (PRIORITY.index(net), 0) if net in PRIORITY else (len(PRIORITY), interval[0])
+def net_of(key):
+    return key[0] if isinstance(key, tuple) else key
 
-    def free(index, left, right):
-        return index >= 0 and not any(left < r + 0.75 and l < right + 0.75 for l, r in taken[index])
+
+def split_crossings(runs):
+    # Split each crossing pair of a mirrored row into mirrored home runs and short crossing runs
+    # Each net keeps the pins on its own side of the axis on one run, and its
+    # pins across the axis go on a second run with its home pin nearest the
+    # axis, so that only that short stretch is not its partner's mirror image.
+    for a, b in MIRRORED:
+        if a not in runs or b not in runs:
+            continue
+        if max(runs[a]) + 0.75 <= min(runs[b]) - 0.4 or max(runs[b]) + 0.75 <= min(runs[a]) - 0.4:
+            continue
+        for net, side in ((a, -1), (b, 1)):
+            home = [x for x in runs[net] if (x - COMPARATOR_AXIS) * side > 0]
+            far = [x for x in runs[net] if (x - COMPARATOR_AXIS) * side <= 0]
+            link = min(home, key=lambda x: abs(x - COMPARATOR_AXIS))
+            runs[net] = home
+            runs[(net, "cross")] = far + [link]
+
+
+def intervals_to_tracks(intervals, lower_first, kept=()):
+    # Pack net intervals onto tracks, priority nets first, then leftmost first
+    # A mirrored pair shares one track where its intervals stay apart. Where
+    # they cross, the pair takes two neighbouring tracks, and lower_first
+    # says whether the pair's left net takes the lower one, so that rows
+    # that alternate it give both nets the same drops on average.
+    spans = {key: (left, right) for left, right, key in intervals}
+
+    def partner(key):
+        return (PARTNER.get(key[0]), key[1]) if isinstance(key, tuple) else PARTNER.get(key)
+
+    def rank(interval):
+        key = interval[2]
+        return (PRIORITY.index(key), 0) if key in PRIORITY else (len(PRIORITY), interval[0])
+
+    # A track keeps 0.75 um between pieces of metal, and a track kept empty
+    # beside a guarded net takes no metal over that net's length
+    def free(index, left, right, nets=()):
+        return index >= 0 and not any(left < r + margin and l < right + margin
+                                      for l, r, net, margin in taken[index] if net not in nets)
+
+    def empty(index, left, right, nets=()):
+        return not any(left < r and l < right for l, r, net, margin in taken[index]
+                       if net not in nets and margin)
+
+    def fits(key, index):
+        if not free(index, *spans[key]):
+            return False
+        return net_of(key) not in GUARDED or all(empty(i, *spans[key]) for i in (index - 1, index + 1)
+                                                 if i >= 0)
+
+    def take(key, index):
+        tracks[key] = index
+        taken[index].append((*spans[key], net_of(key), 0.75))
+        if net_of(key) in GUARDED:
+            for i in (index - 1, index + 1):
+                if i >= 0:
+                    taken[i].append((*spans[key], net_of(key), 0))
 
     tracks, taken = {}, collections.defaultdict(list)
-    for left, right, net in sorted(intervals, key=rank):
-        guarded = net in GUARDED
+    for index, left, right in kept:
+        taken[index].append((left, right, None, 0))
+    for _, _, key in sorted(intervals, key=rank):
+        if key in tracks:
+            continue
+        other = partner(key)
+        if other not in spans:
+            index = 0
+            while not fits(key, index):
+                index += 1
+            take(key, index)
+            continue
+        (left, right), (other_left, other_right) = spans[key], spans[other]
+        if right + 0.75 <= other_left or other_right + 0.75 <= left:
+            index = 0
+            while not (fits(key, index) and fits(other, index)):
+                index += 1
+            take(key, index)
+            take(other, index)
+            continue
+        # Keep other nets off the tracks either side, which would lie next to one net only
+        assert net_of(key) not in GUARDED, f"crossing pair {key} {other} is guarded"
+        left_key = key if net_of(key) in dict(MIRRORED) else other
+        lower, upper = (left_key, partner(left_key)) if lower_first else (partner(left_key), left_key)
+        pair = (net_of(key), net_of(other))
+        reach = (min(left, other_left), max(right, other_right))
         index = 0
-        while not free(index, left, right) or guarded and not (
-                free(index + 1, left, right) and (index == 0 or free(index - 1, left, right))):
+        while not (fits(lower, index) and fits(upper, index + 1) and (index == 0 or empty(
+                index - 1, *reach, pair)) and empty(index + 2, *reach, pair)):
             index += 1
-        tracks[net] = index
-        for neighbour in (index - 1, index, index + 1) if guarded else (index,):
-            if neighbour >= 0:
-                taken[neighbour].append((left, right))
+        take(lower, index)
+        take(upper, index + 1)
+        for i in (index - 1, index + 2):
+            if i >= 0:
+                taken[i].append((*reach, net_of(key), 0))
     return tracks, max(taken) + 1
 
 
@@ -459,9 +602,12 @@ def main():
         for net, _, _ in row.pins:
             rows_of[net].add(row.index)
     bottom, above = -1, len(rows)
+    seam_rows = next((low.index, high.index) for low, high in zip(rows, rows[1:])
+                     if low.flipped and not high.flipped and rows_of[SEAM] == {low.index, high.index})
+    assert BASE[0] == SEAM, "the base capacitor leaves its ramp"
     spans, spine_x = {}, {}
     for net, members in rows_of.items():
-        if net in ("vss", "vout"):
+        if net in ("vss", "vout", SEAM):
             continue
         low, high = min(members), max(members)
         if net in PORTS and net not in SIDE_PORTS:
@@ -472,19 +618,72 @@ def main():
             spans[net] = (low, high)
 
     slots = [left + 0.6 + k * SPINE_PITCH for k in range(int((right - left - 1.2) / SPINE_PITCH) + 1)]
+    pins_in = collections.defaultdict(list)
+    for row in rows:
+        for net, x, _ in row.pins:
+            pins_in[net, row.index].append(x)
+    quiet = [(row.index, low_x, high_x) for row in rows for low_x, high_x in row.quiet]
 
-    def free(x, span):
-        return all(abs(x - other) >= SPINE_PITCH or spans[net][1] < span[0] or spans[net][0] > span[1]
-                   for net, other in spine_x.items())
+    def disturbs(net, x, span):
+        # A spine may cross a quiet stretch, and a margin, only where its net has a pin in it
+        return any(span[0] <= index <= span[1] and low_x - KEEP_OUT < x < high_x + KEEP_OUT
+                   and not any(low_x <= pin <= high_x for pin in pins_in[net, index])
+                   for index, low_x, high_x in quiet)
 
+    def free(x, span, net=None):
+        if net is not None and disturbs(net, x, span):
+            return False
+        return all(abs(x - other) >= SPINE_PITCH or spans[n][1] < span[0] or spans[n][0] > span[1]
+                   for n, xs in spine_x.items() for other in xs)
+
+    def beyond(net, x):
+        for index, low_x, high_x in quiet:
+            if pins_in[net, index]:
+                pin = min(pins_in[net, index], key=lambda p: abs(p - x))
+                if min(pin, x) < low_x and high_x < max(pin, x):
+                    return True
+        return False
+
+    # Jog a capacitor exit that stands in a quiet stretch, or past one from its pins, over the rows
+    jogs = {}
     for net, x in band.exits.items():
-        assert free(x, spans[net]), f"capacitor exit of {net} collides"
-        spine_x[net] = x
-    order = sorted((n for n in spans if n not in spine_x), key=lambda n: spans[n][0] - spans[n][1])
+        if beyond(net, x) or disturbs(net, x, spans[net]):
+            jogs[net] = x
+            continue
+        assert free(x, spans[net], net), f"capacitor exit of {net} collides"
+        spine_x[net] = [x]
+
+    # Place the mirrored spines, the nearest pairs first
+    axis = COMPARATOR_AXIS
+    spine_x[AXIS_NET] = [axis]
+    extent = max(row.mirrored[1] for row in rows if row.mirrored) + KEEP_OUT - axis
+    offsets = [0.5 * k for k in range(2, int(2 * extent))]
+    symmetric = [(a, b) for a, b in MIRRORED if a not in spine_x and b not in spine_x and a in spans]
+    symmetric += [(net, net) for net in sorted(TWINNED)]
+
+    def distance(pair):
+        return statistics.median(abs(x - axis) for row in rows if row.mirrored
+                                 for n, x, _ in row.pins if n in pair)
+
+    for a, b in sorted(symmetric, key=distance):
+        span = (min(spans[a][0], spans[b][0]), max(spans[a][1], spans[b][1]))
+        target = distance((a, b))
+        offset = min((d for d in offsets if free(axis - d, span) and free(axis + d, span)),
+                     key=lambda d: abs(d - target))
+        if a == b:
+            spine_x[a] = [axis - offset, axis + offset]
+        else:
+            spine_x[a], spine_x[b] = [axis - offset], [axis + offset]
+
+    # Place the other spines, nets in PRIORITY first, then the longest first
+    def rank(net):
+        return (PRIORITY.index(net) if net in PRIORITY else len(PRIORITY), spans[net][0] - spans[net][1])
+
+    order = sorted((n for n in spans if n not in spine_x), key=rank)
     for net in order:
         target = statistics.median(x for row in rows for n, x, _ in row.pins if n == net)
-        x = min((s for s in slots if free(s, spans[net])), key=lambda s: abs(s - target))
-        spine_x[net] = x
+        x = min((s for s in slots if free(s, spans[net], net)), key=lambda s: abs(s - target))
+        spine_x[net] = [x]
     print(f"allocated {len(spine_x)} spines")
 
     # Draw rails, wells and implants in each row's own coordinates
@@ -511,27 +710,33 @@ def main():
     # Assign tracks and stack the rows
     y = 0.0
     via3_points = collections.defaultdict(list)
-    ramp_row = max(row.index for row in rows if any(n == BASE[0] for n, _, _ in row.pins))
+    seam_x = [x for row in rows if row.index in seam_rows for n, x, _ in row.pins if n == SEAM]
+    seam_x.append(left - 0.2)
+    seam_span = (min(seam_x) - 0.2, max(seam_x) + 0.2)
     for row in rows:
         reach = collections.defaultdict(list)
         for net, x, _ in row.pins:
-            reach[net].append(x)
-        if row.index == ramp_row:
-            reach[BASE[0]].append(left - 0.2)
-        intervals = []
+            if not (net == SEAM and row.index in seam_rows):
+                reach[net].append(x)
+        runs = {}
         for net, xs in reach.items():
-            if net in spine_x:
-                xs.append(spine_x[net])
+            xs.extend(spine_x.get(net, []))
             if net == "vss":
                 xs.append(strap_vss)
             if net == "vout":
                 xs.append(strap_vout)
             if net in SIDE_PORTS:
-                xs.append(right + 0.2)
+                xs.append(left - 0.2)
             if len(xs) > 1:
-                middle, half = (min(xs) + max(xs)) / 2, max((max(xs) - min(xs)) / 2 + 0.2, 0.4)
-                intervals.append((middle - half, middle + half, net))
-        tracks, count = intervals_to_tracks(intervals)
+                runs[net] = xs
+        if row.mirrored:
+            split_crossings(runs)
+        intervals = []
+        for key, xs in runs.items():
+            middle, half = (min(xs) + max(xs)) / 2, max((max(xs) - min(xs)) / 2 + 0.2, 0.4)
+            intervals.append((middle - half, middle + half, key))
+        kept = [(index, *seam_span) for index in (0, 1)] if row.index in seam_rows else []
+        tracks, count = intervals_to_tracks(intervals, row.index % 2 == 0, kept)
         row.height = max(row.tallest + 2.0, 0.75 + count * TRACK_PITCH)
         row.y0 = y
         y += row.height + (0.6 if row.flipped else 0.0)
@@ -541,37 +746,66 @@ def main():
         else:
             top.add(gdstk.Reference(row.cell, (0, snap(row.y0))))
             place = lambda local, row=row: row.y0 + local
-        track_y = {net: place(0.4 + index * TRACK_PITCH) for net, index in tracks.items()}
-        for left_end, right_end, net in intervals:
-            ty = track_y[net]
+        row.place = place
+        track_y = {key: place(0.4 + index * TRACK_PITCH) for key, index in tracks.items()}
+        for left_end, right_end, key in intervals:
+            ty = track_y[key]
             box(MET3, left_end, ty - 0.165, right_end, ty + 0.165)
-            if net in spine_x:
-                box(VIA3, spine_x[net] - 0.1, ty - 0.1, spine_x[net] + 0.1, ty + 0.1)
-                via3_points[net].append(ty)
+            for x in spine_x.get(net_of(key), []):
+                if x in runs[key]:
+                    box(VIA3, x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
+                    via3_points[net_of(key)].append(ty)
         for net, x, pin_y in row.pins:
-            if net not in track_y:
+            ys = [track_y[key] for key in runs if net_of(key) == net and x in runs[key]]
+            if not ys:
                 continue
-            py, ty = place(pin_y), track_y[net]
+            py = place(pin_y)
             box(VIA1, x - 0.075, py - 0.075, x + 0.075, py + 0.075)
-            box(VIA2, x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
-            box(MET2, x - 0.14, min(py, ty) - 0.19, x + 0.14, max(py, ty) + 0.19)
-        if row.index == ramp_row:
-            base_y = track_y[BASE[0]]
+            for ty in ys:
+                box(VIA2, x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
+            box(MET2, x - 0.14, min(py, *ys) - 0.19, x + 0.14, max(py, *ys) + 0.19)
+        if row.index == seam_rows[1]:
+            base_y = row.y0 - 0.3
+            box(MET3, seam_span[0], base_y - 0.165, seam_span[1], base_y + 0.165)
+            for seam_row in (rows[seam_rows[0]], row):
+                for net, x, pin_y in seam_row.pins:
+                    if net == SEAM:
+                        py = seam_row.place(pin_y)
+                        box(VIA1, x - 0.075, py - 0.075, x + 0.075, py + 0.075)
+                        box(VIA2, x - 0.1, base_y - 0.1, x + 0.1, base_y + 0.1)
+                        box(MET2, x - 0.14, min(py, base_y) - 0.19, x + 0.14, max(py, base_y) + 0.19)
         for net in SIDE_PORTS & set(track_y):
-            via_stack(right + 0.2, track_y[net], 3, 4)
-            box(MET4, right + 0.2, track_y[net] - 0.2, strap_vout + 1.0, track_y[net] + 0.2)
-            label(MET4, net, strap_vout + 0.8, track_y[net])
+            via_stack(left - 0.2, track_y[net], 3, 4)
+            box(MET4, strap_vss - 1.0, track_y[net] - 0.2, left - 0.2, track_y[net] + 0.2)
+            label(MET4, net, strap_vss - 0.8, track_y[net])
         row.tracks = count
     block_top = y
-    band.bottom = block_top + 1.6
+
+    # Stack the jogs above the rows, those that overlap on separate levels
+    levels, jog_y = [], {}
+    for net, exit_x in sorted(jogs.items()):
+        ends = sorted((spine_x[net][0], exit_x))
+        level = next((i for i, used in enumerate(levels)
+                      if all(ends[1] + 0.75 < a or b + 0.75 < ends[0] for a, b in used)), len(levels))
+        if level == len(levels):
+            levels.append([])
+        levels[level].append(ends)
+        jog_y[net] = block_top + 0.6 + level * TRACK_PITCH
+        box(MET3, ends[0] - 0.2, jog_y[net] - 0.165, ends[1] + 0.2, jog_y[net] + 0.165)
+        for x in ends:
+            box(VIA3, x - 0.1, jog_y[net] - 0.1, x + 0.1, jog_y[net] + 0.1)
+    band.bottom = block_top + max(1.6, 1.2 + len(levels) * TRACK_PITCH)
     print(f"stacked the rows, {block_top:.1f} um tall, {sum(r.tracks for r in rows)} tracks")
 
-    # Draw the base capacitor on the ground strap, beside its ramp track
+    # Draw the base capacitor left of the ground strap, at the end of its ramp track
+    # Its lead is a narrow strip, since the plate's metal 3 reaches the strap
+    # under it and a lead as wide as the plate gave ramp 0.9 fF there.
     size = BASE[1]
     plate_x = strap_vss - 0.45 - 1.0 - size
     box(MET3, plate_x - 0.3, base_y - size / 2 - 0.3, strap_vss, base_y + size / 2 + 0.3)
     box(CAPM, plate_x, base_y - size / 2, plate_x + size, base_y + size / 2)
-    box(MET4, plate_x, base_y - size / 2, left - 0.2, base_y + size / 2)
+    box(MET4, plate_x, base_y - size / 2, plate_x + size, base_y + size / 2)
+    box(MET4, plate_x + size, base_y - 0.2, left - 0.2, base_y + 0.2)
     for cx in (plate_x + 0.4, plate_x + size - 0.4):
         for cy in (base_y - 0.25, base_y + 0.25):
             box(VIA3, cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
@@ -585,13 +819,17 @@ def main():
 
     # Draw the capacitor band, spines and ports
     band.draw(strap_vss)
-    for net, x in spine_x.items():
+    for net, xs in spine_x.items():
         ys = via3_points[net]
         low = -1.0 if net in PORTS else min(ys) - 0.2
         high = band.bottom + band.reach[net] if net in band.exits else max(ys) + 0.2
-        box(MET4, x - 0.165, low, x + 0.165, high)
+        if net in jogs:
+            box(MET4, jogs[net] - 0.165, jog_y[net] - 0.2, jogs[net] + 0.165, high)
+            high = jog_y[net] + 0.2
+        for x in xs:
+            box(MET4, x - 0.165, low, x + 0.165, high)
         if net in PORTS:
-            label(MET4, net, x, -0.5)
+            label(MET4, net, xs[0], -0.5)
     missing = set(PORTS) - set(spine_x) - SIDE_PORTS - {"vss", "vout"}
     assert not missing, f"ports without a spine: {sorted(missing)}"
 
