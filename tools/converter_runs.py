@@ -12,6 +12,9 @@ from waveforms import (WaveformError, code_range, converter_figures, cycle_start
                        low_half_fires, mean, read_table)  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from trim.procedure import search as search_trim  # noqa: E402,F401
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 TARGET_V = 1.5
 FLYING_F = 10e-12
@@ -305,26 +308,3 @@ rload vout 0 {load_ohm}
         "low_half_fires": low_half_fires(waves, start, end),
         "cpu_s": seconds,
     }
-
-
-def search_trim(measure, target=TARGET_V, bits=4):
-    """Binary search for the code whose output lies nearest the target.
-
-    A higher code gives a higher output. measure(code) returns the output.
-    """
-    code = 0
-    outputs = {}
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        outputs[trial] = measure(trial)
-        if outputs[trial] <= target:
-            code = trial
-    if code not in outputs:
-        outputs[code] = measure(code)
-    neighbour = code + 1
-    if outputs[code] < target and neighbour < (1 << bits):
-        if neighbour not in outputs:
-            outputs[neighbour] = measure(neighbour)
-        if abs(outputs[neighbour] - target) < abs(outputs[code] - target):
-            code = neighbour
-    return code, outputs
