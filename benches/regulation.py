@@ -4,11 +4,12 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
-from converter_runs import RunError, converter_run, log, search_trim  # noqa: E402
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, ROOT)
+from converter_runs import RunError, converter_run, log  # noqa: E402
+from trim import LOAD_A, TEMP_C, VIN_V, TrimError, search  # noqa: E402
 
-TRIM_VIN = 3.0
-TRIM_TEMP = 27
 HEAVY = 20e-6
 LIGHT = 1e-6
 
@@ -19,17 +20,17 @@ def main():
     low_half = 0
     cpu = 0.0
 
-    # Search the trim at 27 C and 3.0 V, 20 uA, over 3 cycles a trial
+    # Search the trim at the tester's conditions, over 3 cycles a trial
     def measure(code):
         nonlocal low_half, cpu
-        figures = converter_run(f"trim{code}", vin=TRIM_VIN, temp=TRIM_TEMP, load=HEAVY, trim=code,
+        figures = converter_run(f"trim{code}", vin=VIN_V, temp=TEMP_C, load=LOAD_A, trim=code,
                                 settle_cycles=1, measured_cycles=3)
         low_half += figures["low_half_fires"]
         cpu += figures["cpu_s"]
         log(f"regulation: trim code {code} gives {figures['vout_v']:.4f} V")
         return figures["vout_v"]
 
-    code, _ = search_trim(measure)
+    code, _ = search(measure)
     log(f"regulation: trim code {code} chosen")
 
     # Measure at the corner's temperature and this Vin
@@ -62,6 +63,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RunError, KeyError, OSError, ValueError) as error:
+    except (RunError, TrimError, KeyError, OSError, ValueError) as error:
         print(f"regulation: {error}", file=sys.stderr)
         sys.exit(1)

@@ -12,8 +12,6 @@ from waveforms import (WaveformError, code_range, converter_figures, cycle_start
                        low_half_fires, mean, read_table)  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
-from trim.procedure import search as search_trim  # noqa: E402,F401
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 TARGET_V = 1.5

@@ -1,0 +1,7 @@
+"""Trim command."""
+
+import sys
+
+from .cli import main
+
+sys.exit(main())
