@@ -140,6 +140,10 @@ corner), `make layout` (the core's GDS in build/layout), `make crossings` (the c
 at the crossing corners, outside CI) and `make step-check` (every whole-converter figure again at
 half the maximum step, outside CI).
 
+The production trim is searched at 20 µA, 27 °C and Vin 3.0 V. A tester calls `search` from trim/
+with its own measuring function, or writes a datalog and runs
+`python3 -m trim DATALOG --device NAME --out FILE`, as doc/trim.rst describes.
+
 ## Files
 
 | Folder | Contents |
@@ -151,8 +155,9 @@ half the maximum step, outside CI).
 | crossings/ | the crossing corners of the controller blocks and their runner |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tools/ | the device-table and netlist generators, the converter runs and waveform measurements of the command benches, and the step check |
+| trim/ | the tester's trim search, which the regulation bench also runs, and its datalog command |
 | tests/ | the sequencer rule test, Python tests, planted faults (tests/faults) and test inputs (tests/cases) |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the trim procedure's user guide (doc/trim.rst) |
 
 ## Planted faults
 
