@@ -5,7 +5,7 @@ CONFIG := signoff/ilmcap.toml
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all rtl tables test unit-tests signoff pending blocks converter step-check crossings layout clean
+.PHONY: all rtl tables test unit-tests signoff pending blocks converter sequencer flow step-check crossings layout clean
 
 all: rtl
 	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER)
@@ -49,6 +49,9 @@ blocks: rtl
 
 converter: rtl
 	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER)
+
+sequencer:
+	$(PYTHON) benches/sequencer.py
 
 step-check: rtl
 	$(PYTHON) tools/step_check.py
