@@ -20,6 +20,11 @@ module sequencer (
     FIRED_EMPTY
   } history_t;
 
+  // Keep the binary state encoding. Reset is released asynchronously to clk, and the first
+  // edge after it may then move only history[0]. Yosys recodes the state one-hot by default,
+  // which moves two bits there, and a release inside their recovery window can leave no state
+  // bit set, which holds the code at 11 until the next reset.
+  (* fsm_encoding = "none" *)
   history_t history;
   logic raised;
   logic [3:0] lowest;
