@@ -53,6 +53,9 @@ converter: rtl
 sequencer:
 	$(PYTHON) benches/sequencer.py
 
+flow:
+	$(PYTHON) flow/run.py
+
 step-check: rtl
 	$(PYTHON) tools/step_check.py
 
