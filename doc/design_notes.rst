@@ -332,6 +332,98 @@ Zero load comes in single pulses
    input current is averaged over whole intervals between the starts of two bursts of cycles, not
    over a number of cycles.
 
+Sequencer logic
+---------------
+
+``make sequencer`` runs the sequencer bench (benches/sequencer.py), which builds and runs two
+Icarus simulations of rtl/sequencer.sv. The first compares the code and both select buses, after
+every falling edge and every change of reset, with a reference model of the double-half rule
+(benches/sequencer_model.sv) that was written from the architecture's Sequencer section rather than
+from the RTL. Directed sequences cover each part of the rule, saturation at 11 and at the floor,
+floors above 11, and floor changes and resets in either half of the clock. 120,000 random edges
+(seed 1729) follow in twelve segments with fire rates from 5% to 95%, with rare floor changes
+and resets. Every coverage bin that stays empty counts as a failure: each kind of decision, the
+two-fire step from every code 0 to 10, the three-fire step from 1 to 10, the down-step from 1 to
+11, down decisions held at floors 0, 8 and 11, and resets in both halves of the clock.
+
+Where the architecture leaves a case open, the model settles it as follows, and the RTL agrees:
+
+- A hold keeps its closing fire, which opens the next judgement, so fire, empty, fire, fire steps up.
+- A step decision at 11 or at the floor clears the history although the code does not move.
+- Only a step that raises the code arms the three-fire rule. A hold, a down decision, a lift to
+  the floor and reset disarm it.
+- A floor above the code lifts the code to it (to 11 for floors above 11) at the next falling edge.
+  The fire sampled on that edge counts for nothing else, and the history restarts.
+- Code c up to 7 selects capacitor bits 0 to 6 − c, code c from 8 selects mirror bits 0 to c − 8,
+  and reset selects every capacitor bit and no mirror bit.
+
+The second simulation is the reset test. Clock, fire, floor and reset start unknown, reset falls
+while they are unknown, and the clock starts during reset. The floor and then fire become known
+before the release, and ten more resets follow at other floors with fire unknown while reset is
+held. Every output bit that is x or z after the first reset is counted. Note that Icarus takes the
+else branch of an ``if`` on an unknown, so a register that reset misses can stay hidden from the
+outputs.
+
+``make flow`` runs the flow bench (flow/run.py). It runs the kit's stock OpenROAD flow on sky130hd
+from synthesis to the final report in build/flow on one core, with flow/config.mk and
+flow/sequencer.sdc and with CORNERS set to slow (ss_n40C_1v40) and fast (ff_n40C_1v65). flow/report.tcl
+then loads the routed design with its extracted parasitics at both corners and prints the worst
+slacks and the counts that ``violations`` adds up: setup and hold endpoints, slew, capacitance and
+fanout limits, antennas, ``check_setup`` and the router's last DRC count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+   * - clk period
+     - 80 ns, twice the fastest code 11 clock (6 MHz)
+   * - clock uncertainty
+     - 0.5 ns setup, 0.1 ns hold
+   * - derate
+     - 5%, early and late, on cells and nets
+   * - fire after the rising edge
+     - 25 ns at most, 1 ns at least (decision within 20 ns, held until the next rising edge)
+   * - outputs
+     - settled 20 ns before the next rising edge, 15 fF load
+   * - rst_n, floor
+     - asynchronous, 40 ns at most and no hold check
+
+The run of ``make sequencer`` and ``make flow`` on 2026-12-23, each pinned to one core of the shared
+machine, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - sequencer.failures (120,634 checks)
+     - 0
+   * - sequencer.unknown_outputs (6,766 checks)
+     - 0
+   * - flow.violations
+     - 0
+   * - flow.setup_slack_ns
+     - 9.806 ns, slow corner, fire to code[1]
+   * - flow.hold_slack_ns
+     - 0.292 ns, fast corner, raised to itself
+   * - cells, area
+     - 99 cells after synthesis, 816 µm²
+   * - CPU on one core, sequencer and flow
+     - 3.3 s and 102 s
+
+The planted fault tests/faults/up_step_not_armed.patch stops an up-step from arming the
+three-fire rule. Applied to a clone, it gave 26,106 failures.
+
+Reset release could lock the state register
+   Yosys recoded the four-state history one-hot. Reset comes from ``ready``, which rises
+   asynchronously to clk, and with fire high the first falling edge after it moves the state from
+   idle to fired. One-hot, that edge clears one register and sets another, and a release inside
+   their recovery window could leave neither set. In a netlist of the recoded logic, a forced
+   all-zero state stayed there through four fire, empty, empty sequences with the code at 11.
+   ``fsm_encoding = "none"`` on ``history`` keeps the RTL's binary encoding, in which that edge
+   moves one bit and every state is legal. The RTL's behaviour is unchanged.
+
 Step halving
 ------------
 
