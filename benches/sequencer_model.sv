@@ -70,7 +70,7 @@ package sequencer_model;
       if (held < 3) held++;
 
       armed = after_up;
-      if ((armed ? ends_with(3, 3'b111) : ends_with(2, 3'b011))) begin
+      if (armed ? ends_with(3, 3'b111) : ends_with(2, 3'b011)) begin
         clear();
         if (code == TOP) return UP_AT_TOP;
         code++;
