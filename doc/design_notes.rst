@@ -560,6 +560,23 @@ Extracted core is slower than its estimate
    extracted comparator also decides wrongly at 1 mV in one or two of three decisions per corner.
    Removing the extracted wiring on ``outa``, ``outb``, ``dinp``, ``dinn`` and ``tail`` makes every
    decision right, and the latch's routing is not mirrored, so the cause is probably an imbalance
-   in that routing. The whole-converter benches simulate the schematic, with its estimated wire
-   loads, until the drawn core meets its row.
+   in that routing.
+
+   Fix (attempt 2): the latch, its reset devices and the input pair are now drawn and routed as
+   mirror images about the comparator's axis, with each twin net's spine at an equal distance
+   either side, because 0.05 fF more on one drain gave about 1 mV of offset. The oscillator's
+   capacitor switches moved beside the base capacitor, with the ramp devices and the trigger
+   inputs right after them, as each femtofarad on ``ramp`` or ``sch`` cost code 11 2 to 4%. The
+   ramp devices grew from four to five and a half units (W 2.75) and the starve boost from four
+   to five (W 2.5), in the schematic too. The core's row is met: code 11 at 3.90, 3.73 and
+   3.13 MHz at typical, slow_cold and fast_hot, every decision at 1 mV right (``signoff run
+   signoff/core.toml``, extracted, 2026-12-23).
+
+Core in the converter
+   With the core's layout key in the models configuration, every whole-converter bench
+   simulates the extracted core. The selects keep an estimated route of about 100 µm from their
+   buffers to the core (10 fF each, in circuits/ilmcap.spice), and the oscillator's ramp start
+   follows Magic's flat net names. The first such run gave 1.5018 V at code 8 with 67.7%
+   efficiency and no fire in the clock's low half, at 190 s of CPU against 150 s for the
+   schematic (``signoff sim ... converter --corner typical``, extracted core, 2026-12-23).
 

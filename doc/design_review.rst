@@ -266,10 +266,12 @@ says so and stands in signoff/pending.
      - The drawn core runs code 11 at 2.20 to 2.40 MHz after extraction and decides wrongly at
        1 mV of overdrive.
      - Serious
-     - Not fixed yet. The oscillator needs resizing for the extracted wiring and the latch's
-       routing must be mirrored.
-     - core_decided (``signoff/core.toml``)
-     - Open: attempt 1 (design notes). The whole-converter runs keep the schematic.
+     - The latch and input pair are drawn and routed as mirror images, the oscillator's switches
+       sit beside its capacitors, and the ramp and starve boost are wider (design notes).
+     - core_decided (``signoff/core.toml``), and every whole-converter bench, which simulates the
+       extracted core
+     - Fixed: code 11 at 3.13 MHz or more, every decision right (core configuration,
+       2026-12-23).
    * - D11
      - S4's well floated 0.40 V below its source at slow_cold, 2.7 V in phase 2.
      - Serious

@@ -28,9 +28,8 @@ TOP_CODE = 11
 # relaxation oscillator at its balance point, from which the first edge takes a hundred
 # microseconds or more at low codes, so every run that starts regulated starts the ramp and the
 # top plates of its capacitor bits here.
-RAMP_NODES = ("xdut.xoscillator.ramp",) + tuple(f"xdut.xoscillator.ctop{bit}" for bit in range(7))
+RAMP_NETS = ("ramp",) + tuple(f"ctop{bit}" for bit in range(7))
 RAMP_START_V = 0.3
-RAMP_START = " ".join(f"v({node})={RAMP_START_V}" for node in RAMP_NODES)
 
 # Hold the charge tolerance at 0.1 fC. The default 10 fC exceeds the whole swing of any node
 # under about 7 fF, so a clock edge and a whole comparator decision could pass in one step that
@@ -177,6 +176,21 @@ def run_ngspice(folder, name, text):
     return waves, seconds
 
 
+def ramp_start(netlist):
+    """Initial conditions for the oscillator's ramp nets, under the names that the netlist gives them.
+
+    Magic flattens the drawn core, so its nets read xoscillator_ramp; the schematic keeps the
+    oscillator as a subcircuit.
+    """
+    try:
+        with open(netlist) as stream:
+            extracted = "xoscillator_ramp" in stream.read()
+    except OSError as error:
+        raise RunError(f"cannot read the cell netlist {netlist}: {error}") from error
+    prefix = "xdut.xcore.xoscillator_" if extracted else "xdut.xcore.xoscillator."
+    return " ".join(f"v({prefix}{net})={RAMP_START_V}" for net in RAMP_NETS)
+
+
 def settings():
     """Header, cell netlist and run folder that signoff gives a command bench."""
     try:
@@ -203,7 +217,7 @@ vbattery battery 0 {vin}
 iload vout 0 {load}
 
 * Start regulated, with the sequencer at its start code
-.ic v(vout)={TARGET_V} {RAMP_START}
+.ic v(vout)={TARGET_V} {ramp_start(netlist)}
 """ + transient(max_step, limit, cycles)
     waves, seconds = run_ngspice(folder, name, text)
     try:
@@ -228,7 +242,7 @@ def quiescent_run(name, vin, temp, intervals, max_step=50e-9, limit=2.6e-3, gap=
 vbattery battery 0 {vin}
 
 * Start regulated at the lowest code
-.ic v(vout)={TARGET_V} {RAMP_START}
+.ic v(vout)={TARGET_V} {ramp_start(netlist)}
 """ + transient(max_step, limit)
     waves, seconds = run_ngspice(folder, name, text)
     starts = cycle_starts(waves)
@@ -262,7 +276,7 @@ vbattery battery 0 {vin}
 iload vout 0 pwl(0 {light} {step_at:.5g} {light} {step_at + edge:.5g} {heavy})
 
 * Start regulated at the light load's code
-.ic v(vout)={TARGET_V} {RAMP_START}
+.ic v(vout)={TARGET_V} {ramp_start(netlist)}
 """ + transient(max_step, stop)
     waves, seconds = run_ngspice(folder, name, text)
     time = waves.time
