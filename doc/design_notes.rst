@@ -563,3 +563,200 @@ Extracted core is slower than its estimate
    in that routing. The whole-converter benches simulate the schematic, with its estimated wire
    loads, until the drawn core meets its row.
 
+
+Model and trim search
+---------------------
+
+The Python model (model/ilmcap.py) gives the output mean, ripple, efficiency against load and
+the comparator's noise from block simulations. It reads its parameters from a JSON file that the
+model bench writes in its run folder (model_parameters.json), and it stops with a message that
+names the file or the entry when the file is missing, is not JSON or lacks a number it needs.
+The trim_search bench writes the same kind of file (trim_parameters.json) for each mismatch
+sample, with the entries that the output mean needs.
+
+Equations
+   Each cycle takes 2q from vin and gives 3q to vout, so the input charge is two thirds of the
+   output charge plus the charge that the stage loses, and q_out = 3·C·(Vin − 1.5·Vout), where C
+   is the flying capacitance that the stage run delivered. A fire lifts the output by a jump of
+   q_out/Cout. The comparator stops firing at the decision level (vref + trip)/ratio, where trip
+   is the tap level above vref at which it stops firing (the offset bench prints −trip as
+   ``offset_mv``) and ratio is that of the selected tap. The output mean is the decision level
+   plus half a jump, less a lag: at a fire edge the output lies on average half the droop
+   between edges below the level, and the phase 2 third of the jump arrives half a clock period
+   late, so with r fires per edge the mean is level + jump·(1/2 − r/2 − r/6). The double-half
+   rule holds its code at one fire every other edge, so the model takes r = 1/2 and the mean is
+   level + jump/6 at every load. The settled code is the lowest code whose clock reaches twice
+   the cycle rate, and the ripple is a jump plus the droop between edges at that code,
+   (I_load + I_controller)/(Cout·f_code). The cycle rate is the load and the controller's current
+   over q_out less the drivers' charge from vout per cycle. The controller's current is the
+   oscillator's at the settled code, the comparator's leakage and its charge per decision at the
+   clock rate, the divider's current and the stage's idle draw from vout. The input current is
+   the cycle rate times the input charge and the drivers' charge from vin, plus the stage's idle
+   current from vin and the bias current, and the efficiency is I_load·Vout/(Vin·I_in).
+
+Noise estimate
+   ngspice has no periodic noise analysis, so the comparator's noise is an estimate. The noise
+   deck holds the comparator's clock high, sets both inputs at the trip point and holds the
+   pair's drains 0.25 V below the rail through inductors, which are open at the noise
+   frequencies. Its ``.noise`` input density is integrated from 1 kHz to 1/(2·T_int), where T_int
+   runs from the tail's turn-on until a pair drain has fallen 0.5 V in a 1 mV decision. The latch
+   takes over after that and is left out. Referred to the output, the noise is divided by the
+   tap ratio.
+
+The decks are written by tools/block_runs.py into the bench's run folder through
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Deck
+     - What it runs
+   * - tap ratio of every code, divider current
+     - model_divider.sp
+     - the divider at 1.5 V with its trim bits from standard cells and the comparator's input
+       devices as load, one operating point per code
+   * - trip point, charge per decision, leakage, T_int
+     - model_comparator.sp
+     - the comparator behind the offset bench's divider equivalent, a search of the tap for the
+       trip point over ±15 mV in 11 decisions, decisions 1 mV either side at a 0.1 ns step, and
+       2 µs each with the clock held low and held high
+   * - input noise
+     - model_noise.sp
+     - as above under Noise estimate
+   * - frequency and supply current of codes 0 to 11
+     - model_oscillator.sp
+     - the oscillator with its select buffers and clock loads, two periods of each code after
+       two
+   * - stage charges, drivers' charges, idle currents, Cout
+     - model_stage.sp
+     - the drivers and the power stage from the corner's Vin and from 3.0 V, output held at
+       1.5 V through 20 Ω, a 2 MHz clock that fires on every edge, one cycle and three measured
+       at a 1 ns step, idle currents from the operating point and Cout from a 10 kHz AC analysis
+   * - vref, bias current
+     - none
+     - the corner's parameters
+
+The 2 MHz stage clock lies within the codes that 20 µA settles on, and each phase lasts more
+than eight switch time constants at slow_cold, so every cycle moves its whole charge.
+
+Model bench
+   ``model`` simulates the blocks, writes and reads the parameter file, and runs the whole
+   converter at 20 µA at the centre trim code 8 with the converter bench's settings (5 settling
+   and 10 measured cycles). It prints ``vout_error_mv``, the size of the model's mean minus the
+   transistors', since the locked row has a maximum alone, and ``vout_difference_mv`` with its
+   sign. ``eff_1u_pct`` is the model at 1 µA from 3.0 V at the corner's temperature. Output and
+   efficiency against load from 0.5 to 30 µA at the corner's Vin and the centre code go to
+   model_load_curve.csv in the run folder, for the datasheet. You run it at one corner with
+   ``signoff sim signoff/ilmcap.toml model --corner typical``.
+
+The figures below come from ``signoff sim -j 1 signoff/ilmcap.toml model --corner CORNER`` on
+2026-12-23, on the schematic. The transistor columns are the bench's own converter run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 20 µA, centre code
+     - typical
+     - slow_cold
+     - fast_hot
+   * - output mean, model and transistors
+     - 1.5046, 1.5007 V
+     - 1.5030, 1.5002 V
+     - 1.5064, 1.5041 V
+   * - vout_error_mv (model_agreement, at most 10 mV)
+     - 3.9 mV
+     - 2.8 mV
+     - 2.2 mV
+   * - ripple, model and transistors
+     - 40.1, 32.0 mV
+     - 21.8, 19.4 mV
+     - 54.5, 44.6 mV
+   * - efficiency, model and transistors
+     - 68.2, 68.8%
+     - 71.8, 73.8%
+     - 61.8, 62.0%
+   * - cycle rate, model and transistors
+     - 957, 947 kHz
+     - 1.495, 1.499 MHz
+     - 771, 773 kHz
+   * - code, model and highest in the transistors
+     - 10, 10
+     - 11, 11
+     - 10, 10
+   * - eff_1u_pct, model, 1 µA from 3.0 V
+     - 64.7%
+     - 66.0%
+     - 51.1%
+   * - comparator noise (estimate), input and output
+     - 0.91, 1.52 mV rms
+     - 0.73, 1.22 mV rms
+     - 1.12, 1.87 mV rms
+
+The model's ripple is a bound on the peak-to-peak that ten measured cycles show, since the worst
+fire level and the longest droop seldom meet in one run.
+
+Trim search bench
+   ``trim_search`` runs, for each mismatch sample, the divider deck at −40, 27 and 85 °C, the
+   comparator's trip point at the same three temperatures (10 decisions over ±15 mV at 27 °C and
+   7 over ±3 mV around it at the others) and the stage deck from 3.0 V. It then runs
+   ``search`` of trim/procedure.py on the model's mean at 27 °C and 3.0 V, tries all 16 codes for
+   the best one, and prints ``code_error``. It holds the chosen code at Vin 2.7, 3.0 and 3.3 V and
+   −40, 27 and 85 °C, and prints the output furthest from 1.5 V (``trimmed_worst_mv``, which the
+   project's row trim_holds holds to 40 mV), the offset, the setpoint at the centre code and the
+   output after trim. The model's mean does not depend on load, so 1 µA and 20 µA give the same
+   trimmed output. Two samples were checked first (``--samples 2``): their offsets were
+   +2.59 and −2.30 mV and their centre tap ratios 0.599879 and 0.600012.
+
+From ``signoff sim -j 1 signoff/ilmcap.toml trim_search --corner typical --samples 20`` on
+2026-12-23 (model, with each sample's blocks on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over 20 samples
+     - Result
+   * - code_error (trim_search, at most 1)
+     - 0 in every sample, codes 6 to 9
+   * - offset
+     - σ 3.16 mV, −6.96 to +6.55 mV
+   * - setpoint at the centre code, 27 °C, 3.0 V, before trim
+     - σ 5.3 mV, 1.4946 to 1.5178 V
+   * - output after trim, 27 °C, 3.0 V
+     - σ 2.6 mV, 1.4963 to 1.5040 V
+   * - trimmed output over Vin and temperature
+     - 1.4936 to 1.5063 V, at most 6.4 mV from 1.5 V (trim_holds, at most 40 mV)
+
+CPU on one core
+   The model bench took 227, 233 and 194 s of ngspice CPU at typical, slow_cold and fast_hot, of
+   which the block decks took 78, 63 and 58 s and the converter run the rest, against the plan's
+   5 minutes a corner. trim_search took 14.7 to 22.0 s a sample, 333 s for the 20 samples,
+   against the plan's 0.5 minutes a sample.
+
+Mean half a jump above the level sat 13 mV high
+   The first equation put the mean at the decision level plus half a jump, which with the typical
+   run's parameters gives 1.5135 V against the transistors' 1.5007 V. The clocked comparator sees the output only at its
+   edges, so the output is already below the level when a fire starts, and a third of the jump
+   comes with phase 2. The lag term brings the model to 3.9 mV.
+
+Stage run cost 34 s
+   A 1 µs clock with four measured cycles at a 0.25 ns step took 34 s from one Vin. At 2 MHz
+   with three cycles at 1 ns the output charge moved by under 0.1% and the drivers' charge by
+   under 2%, and the run takes 7 s (typical, 3.0 V).
+
+Benign gmin stepping at fast_hot
+   At fast_hot the stage's operating point needs true gmin stepping after dynamic gmin stepping
+   fails, and the bench at first stopped there. The block runs now stop on a failed stepping
+   only when ngspice falls back to a transient operating point.
+
+Faulted divider widens the model's error
+   With the divider's upper string 600 µm short (tests/faults/divider_upper_short.patch) the
+   model's mean at typical is 1.4166 V against the transistors' 1.4056 V, 11 mV apart. The trim
+   capacitors no longer split the ripple in the string's ratio, which the model, taking its
+   ratios from operating points, does not see. regulates_typical catches the fault.
+
+Light-load efficiency is optimistic
+   At 1 µA from 3.0 V the model gives 64.7% at typical and 51.1% at fast_hot, where the sign-off
+   run's regulation bench measured 61.8% and 41 to 46%. The stage run cycles at 2 MHz and sees
+   none of the leakage of the flying capacitors through the long idle time between fires at 1 µA,
+   which is the likely cause. It has not been checked.

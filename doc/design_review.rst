@@ -185,8 +185,9 @@ says so and stands in signoff/pending.
      - Serious
      - The model's circuit fault is a slip that a short bench catches at typical; it comes with
        the model.
-     - the second planted circuit fault
-     - Open: the model is not built yet (signoff/pending, fault_model).
+     - tests/faults/divider_upper_short.patch, caught by regulates_typical
+     - Closed: the upper string drawn 600 µm short puts the output at the centre code at 1.406 V
+       and the model's at 1.417 V (model bench on a patched copy, typical, 2026-12-23).
    * - S1
      - On a 10 ms Vin ramp with a 1 µA load the start-up path lets vout follow vin, ``ready`` never
        rises and the 1.8 V devices see the battery.

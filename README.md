@@ -43,9 +43,15 @@ signoff/pending with their reasons.
 | quiescent, zero load, bias included | at most 200 nA | 39.2 nA | | | met |
 | startup, lowest output after 10 µs and 100 µs Vin ramps | 1.40 to 1.60 V | 1.496 V | 1.453 V | 1.485 V | met |
 | load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 1.025 V | | | stretch, missed |
-| trim_search, model_agreement, sequencer and flow rows | | | | | not built yet |
+| sequencer and flow rows | | | | | not built yet |
 
-The trim search chose code 8 at every corner. At floor 8 the load step bottoms at 1.393 V. The
+The model rows were run on their own with `signoff sim` on 2026-12-23 (see the design notes,
+Model and trim search). The model's output mean at 20 µA lies 3.9, 2.8 and 2.2 mV above the
+transistors at typical, slow_cold and fast_hot (model_agreement, at most 10 mV), the search on
+the model lands on the exhaustive best code in all 20 mismatch samples (trim_search), and the
+model gives 64.7% at 1 µA, Vin 3.0 V, typical (model_efficiency_1u, stretch, at least 60%).
+
+The regulation bench's own trim search chose code 8 at every corner. At floor 8 the load step bottoms at 1.393 V. The
 efficiency at 1 µA is 61.8% at typical and 41 to 46% at fast_hot, where no row holds it.
 
 The project adds its own rows beside the locked ones, all met in the sign-off run unless stated:
@@ -146,6 +152,7 @@ half the maximum step, outside CI).
 |---|---|
 | circuits/ | one SPICE subcircuit per block, circuits/ilmcap.spice, which joins them, and circuits/core.spice, the drawn core's schematic that tools/core_netlist.py generates |
 | rtl/ | the sequencer in SystemVerilog |
+| model/ | the Python model of output mean, ripple, efficiency against load and comparator noise |
 | benches/ | ngspice decks and command benches, one per figure group |
 | layout/ | the core's layout script and its picture script |
 | crossings/ | the crossing corners of the controller blocks and their runner |
@@ -161,4 +168,5 @@ signoff plants each fault in a copy of the project and reruns its row.
 | Fault | Configuration | What it does | Caught by |
 |---|---|---|---|
 | tests/faults/trim_bits_reversed.patch | ilmcap | reverses the trim bus at the divider, which puts the output at the centre code at 1.441 V (sign-off run, typical) | regulates_typical |
+| tests/faults/divider_upper_short.patch | ilmcap | draws the divider's upper string 600 µm short, which puts the output at the centre code at 1.406 V and the model's at 1.417 V (model bench on a patched copy, typical, 2026-12-23) | regulates_typical |
 | tests/faults/layout_supply_rail.patch | core | ties every source or drain on a supply to its row's rail, which puts Xndrop's drain on ground and Xpdrop's on vout | LVS |
