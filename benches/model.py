@@ -116,7 +116,7 @@ def main():
     # Evaluate the model at 20 uA and 1 uA at the centre code
     heavy = operating_point(parameters, vin, temp, HEAVY, CENTRE_CODE)
     light = operating_point(parameters, LIGHT_VIN, temp, LIGHT, CENTRE_CODE)
-    write_curve(os.path.join(folder, CURVE_FILE), parameters, vin, temp, corner)
+    write_curve(os.path.join(folder, CURVE_FILE), parameters, LIGHT_VIN, temp, corner)
     log(f"model: 20 uA gives {heavy['vout_v']:.4f} V, 1 uA at {LIGHT_VIN:g} V gives {100 * light['efficiency']:.1f}%")
 
     # Run the transistors at 20 uA at the same code, as the converter bench does

@@ -121,7 +121,7 @@ def model_curves(runs, name):
         path = os.path.join(runs, "model", corner, name)
         try:
             with open(path) as handle:
-                rows = list(csv.DictReader(handle))
+                rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
         except OSError as error:
             sys.exit(f"datasheet plots: {path} is missing ({error.strerror}); run signoff first")
         if not rows:
@@ -165,8 +165,8 @@ def main():
     ripple_plot(arguments.runs, arguments.out)
     startup_plot(arguments.runs, arguments.out)
     step_plot(arguments.runs, arguments.out, arguments.step_at)
-    curves = model_curves(arguments.runs, "load_curve.csv")
-    load_plots(arguments.runs, arguments.out, curves, "load_ua", "eff_pct", "vout_v")
+    curves = model_curves(arguments.runs, "model_load_curve.csv")
+    load_plots(arguments.runs, arguments.out, curves, "load_ua", "efficiency_pct", "vout_v")
 
 
 if __name__ == "__main__":
