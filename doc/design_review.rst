@@ -292,3 +292,29 @@ says so and stands in signoff/pending.
      - A starve boost from code 5 up, and mirror bits 8% wider.
      - oscillator_code11, code11_frequency
      - Fixed at the corners (3.25 MHz or more). Open over mismatch (4 of 20 samples under 3 MHz).
+   * - D14
+     - Yosys re-encoded the sequencer's history register one-hot. With ``ready`` released inside
+       the registers' recovery window and fire high, two bits could clear together, and the code
+       then stayed at 11 through every later fire pattern.
+     - Serious
+     - The history register keeps its 2-bit encoding, so only one bit moves on that edge and
+       every state is legal.
+     - sequencer_bench, sequencer_reset and the flow rows
+     - Fixed (design notes, Sequencer logic).
+   * - D15
+     - The model's output mean as the decision level plus half a jump read 1.5135 V against the
+       transistors' 1.5007 V at typical, outside the 10 mV agreement.
+     - Serious
+     - The model takes the lag of a clocked comparator and the late phase 2 charge into the mean
+       (design notes, Model and trim search).
+     - model_agreement, model_agreement_corners
+     - Fixed: within 2.8 mV at typical with the extracted core (model bench, 2026-12-23).
+   * - D16
+     - The whole-converter figures rested on the schematic comparator and oscillator while the
+       drawn core missed its own row.
+     - Serious
+     - The core was redrawn with a mirrored latch (D10), and every whole-converter bench now
+       simulates the extracted core.
+     - every whole-converter row
+     - Fixed: 1.5018 V at code 8, 67.7% at 20 µA, typical, extracted core (converter bench,
+       2026-12-23).

@@ -2,12 +2,10 @@
 
 import math
 import os
-import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from converter_runs import RunError, parse_figures  # noqa: E402
+from converter_runs import RunError, execute, parse_figures  # noqa: E402
 
 CODES = 16
 OSCILLATOR_CODES = 12
@@ -38,17 +36,8 @@ def temperature_label(temp):
 
 def run_deck(folder, name, text, names):
     """Run one deck in folder; return the named figures it echoed and its CPU seconds."""
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RunError(f"ngspice exited {result.returncode} on {name}")
+    result, seconds = execute(folder, name, text)
+
     # Fail on errors and on an operating point that fell back to a transient one. A failed gmin
     # or source stepping is followed by the next method, and only the fallback leaves latches
     # undecided.

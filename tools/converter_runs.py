@@ -147,14 +147,11 @@ def transient(max_step, limit, cycles=None, arm="v(xdut.g1) > 2", table="run.txt
     return "\n" + "\n".join(lines)
 
 
-def run_ngspice(folder, name, text):
-    """Run one deck in folder and return the table it wrote and its CPU seconds."""
+def execute(folder, name, text):
+    """Write a deck to folder, run ngspice on it and keep its log; return its output and CPU seconds."""
     deck = os.path.join(folder, f"{name}.sp")
-    table = os.path.join(folder, f"{name}.txt")
     with open(deck, "w") as handle:
-        handle.write(text.replace("wrdata run.txt", f"wrdata {name}.txt"))
-    if os.path.exists(table):
-        os.unlink(table)
+        handle.write(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -163,6 +160,15 @@ def run_ngspice(folder, name, text):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RunError(f"ngspice exited {result.returncode} on {name}")
+    return result, seconds
+
+
+def run_ngspice(folder, name, text):
+    """Run one deck in folder and return the table it wrote and its CPU seconds."""
+    table = os.path.join(folder, f"{name}.txt")
+    if os.path.exists(table):
+        os.unlink(table)
+    result, seconds = execute(folder, name, text.replace("wrdata run.txt", f"wrdata {name}.txt"))
     for line in result.stdout.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "failed" in lowered or "timestep too small" in lowered:
