@@ -38,10 +38,10 @@ def main():
                           measured_cycles=8)
     log(f"regulation: 20 uA gives {heavy['vout_v']:.4f} V")
 
-    # Allow 20 ns at 1 uA, where the clock period is several microseconds. A 100 ns step let the
-    # hold latch flip before an edge.
+    # Hold 10 ns at 1 uA too. With the extracted core a 20 ns step stretched single clock periods
+    # at codes 5 and 6 by up to 60%, which moved the output by 3.7 mV.
     light = converter_run("light", vin=vin, temp=temp, load=LIGHT, trim=code, settle_cycles=2,
-                          measured_cycles=5, max_step=20e-9)
+                          measured_cycles=5)
     log(f"regulation: 1 uA gives {light['vout_v']:.4f} V")
     low_half += heavy["low_half_fires"] + light["low_half_fires"]
     cpu += heavy["cpu_s"] + light["cpu_s"]

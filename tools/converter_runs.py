@@ -270,7 +270,7 @@ vbattery battery 0 {vin}
     }
 
 
-def step_run(name, vin, temp, floor, light, heavy, step_at, edge, after, max_step=20e-9):
+def step_run(name, vin, temp, floor, light, heavy, step_at, edge, after, max_step=10e-9):
     """Run a load step once the loop has settled at the light load; return the output around it."""
     header, netlist, folder = settings()
     top = top_netlist(folder, settled_code(vin, light, floor))
