@@ -33,7 +33,7 @@ Xdut vdiv 0 trim3 trim2 trim1 trim0 fb divider
 
 * Comparator input load, its input device and its kickback cancel device
 Xloadpair loaddrain fb loadsource 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xloadcancel loadcancel fb loadcancel 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xloadcancel loadcancel fb loadcancel 0 sky130_fd_pr__nfet_01v8 w=1.8 l=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 Vloaddrain loaddrain 0 {vctl}
 Vloadsource loadsource 0 0.3
 Vloadcancel loadcancel 0 0

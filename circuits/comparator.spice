@@ -21,15 +21,16 @@ Xrefcap inp vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 * Kickback cancel clock
 Xclkkn clkk clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * W 0.42: 2.3 kohm at 954 ohm um (nfet_01v8 typical table, L 0.15), lets clkk fall with the pair's reset and not ahead of it
-Xclkkp clkk clkn vout vout sky130_fd_pr__pfet_01v8 w=1.15 l=0.18 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-* W 1.15 L 0.18: fills the cancel channels as fast as the pair fills, peak kickback lowest between 1.0 and 1.2 (pfet_01v8 sweep, off 0.79 nA/um at fast_hot)
+Xclkkp clkk clkn vout vout sky130_fd_pr__pfet_01v8 w=0.9 l=0.18 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* W 0.9 L 0.18: empties the cancel channels no faster than the pair fills, kickback 0.89 mV at fast_hot against 0.95 mV at W 1.15 (comparator bench, off 0.79 nA/um at fast_hot)
 
 * Kickback cancel channels
-* Each input also drives the gate of a device the size of the pair, with its source and drain on clkk. Its channel empties as the pair's fills, so the charge drawn from the divider tap at each edge nearly cancels.
-Xcancelp clkk inp clkk vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* WL 4 um2: same channel charge as the input device
-Xcanceln clkk inn clkk vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* WL 4 um2: same channel charge as the input device
+* Each input also drives the gate of a device of nine tenths the pair's area, with its source and drain on clkk. Its channel empties as the pair's fills, so the charge drawn from the divider tap at each edge nearly cancels.
+* A full-size channel left the tap up to 1.34 mV high while the pair integrates in saturation, with about two thirds of its triode charge.
+Xcancelp clkk inp clkk vss sky130_fd_pr__nfet_01v8 w=1.8 l=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* W 1.8 L 2: 0.9 of the pair's channel, between its charge in saturation during the decision and in triode after it
+Xcanceln clkk inn clkk vss sky130_fd_pr__nfet_01v8 w=1.8 l=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* W 1.8 L 2: 0.9 of the pair's channel, between its charge in saturation during the decision and in triode after it
 
 * Tail and input pair
 Xtail tail clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

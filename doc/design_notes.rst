@@ -181,6 +181,18 @@ Kickback of 4.5 mV at the tap
    copy, a tail precharge PMOS and a matching capacitor on inp bring it to 0.98 mV at typical
    (comparator bench).
 
+Kickback above 1 mV at fast_hot
+   With cancel devices the size of the pair, the tap still rose by 1.05, 1.32 and 0.77 mV at
+   typical, fast_hot and slow_cold (comparator bench, schematic, 2026-12-23). The cancel channel
+   empties at the clock edge, but the pair integrates in saturation and holds only about two thirds
+   of its triode charge until its drains have fallen. Cancel devices of W 1.8 (0.9 of the pair's
+   channel) and a cancel clock PMOS of W 0.9 in place of 1.15, which empties them a little later,
+   give 0.78, 0.94 and 0.62 mV, with energy of 0.254, 0.270 and 0.234 pJ a decision against 0.256,
+   0.274 and 0.242 pJ before, and decisions in 4.85, 3.94 and 6.17 ns. The offset's σ moved from
+   3.16 to 3.14 mV (offset bench, 20 samples, typical). The converter bench at typical still met
+   every row (1.5019 V, no fire in the low half), and the drawn core passed DRC and LVS with code 11
+   at 3.13 MHz or more (core_decided). This change was adopted.
+
 Reference input jumped by 100 mV
    Behind 100 kΩ, inp had only gate capacitance, so the cancel edge kicked it freely. A 4 pF MIM
    capacitor on inp inside the comparator holds it.
