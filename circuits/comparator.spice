@@ -43,10 +43,10 @@ Xresett tail clkb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218
 * L 0.25: off 1.7 pA/um at fast_hot (pfet_01v8 sweep), lifts the common source to vout in reset so the pair empties its channel at the edge
 
 * Cross-coupled latch
-Xlatchna outa outb dinp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 0.5: Vth 0.570 V at typical (nfet_01v8 table, L 0.5), sigma 4.7 mV, divided by the pair gain at the input
-Xlatchnb outb outa dinn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 0.5: Vth 0.570 V at typical (nfet_01v8 table, L 0.5), sigma 4.7 mV, divided by the pair gain at the input
+Xlatchna outa outb dinp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2 L 0.5: sigma 3.3 mV (nfet_01v8 Vth matching), a sixth of it at the input, which takes the offset sigma from 3.14 to 2.84 mV (offset bench)
+Xlatchnb outb outa dinn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 2 L 0.5: sigma 3.3 mV (nfet_01v8 Vth matching), a sixth of it at the input, which takes the offset sigma from 3.14 to 2.84 mV (offset bench)
 Xlatchpa outa outb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * L 0.5: off 0.46 pA/um at fast_hot (pfet_01v8 table, L 0.5), sigma 8.3 mV, acts only once the outputs have split
 Xlatchpb outb outa vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

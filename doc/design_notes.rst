@@ -566,12 +566,31 @@ simulated with these models.
 Mismatch
 --------
 
-Over 20 fixed-seed samples at typical (sign-off run, 2026-12-23) the comparator's offset has a σ
-of 3.16 mV (−7.04 to +6.55 mV), over the plan's 3 mV. A W 4 input pair gave 2.42 mV but 1.88 mV
-of kickback and 0.386 pJ a decision, and was not adopted. The output setpoint before trim has a
-σ of 6.2 mV (1.484 to 1.508 V), mostly the offset referred to the output, and the trim reaches
-within 4.45 mV of 1.5 V in every sample with codes 7 to 10. Adjacent oscillator ratios stay
-within 1.73 to 2.20, but code 11 spreads from 2.44 to 4.69 MHz, and 4 samples run under 3 MHz.
+Over 20 fixed-seed samples at typical the comparator's offset has a σ of 2.84 mV (−6.28 to
++6.60 mV) against the plan's 3 mV (offset bench, schematic, 2026-12-23). In the sign-off run of
+2026-12-23, before the latch change below, it was 3.16 mV (−7.04 to +6.55 mV). The output
+setpoint before trim then had a σ of 6.2 mV (1.484 to 1.508 V), mostly the offset referred to the
+output, and the trim reached within 4.45 mV of 1.5 V in every sample with codes 7 to 10. Adjacent
+oscillator ratios stay within 1.73 to 2.20, but code 11 spreads from 2.44 to 4.69 MHz, and 4
+samples run under 3 MHz.
+
+Three changes were tried on the offset.
+
+* A W 4 input pair gave 2.42 mV but 1.88 mV of kickback and 0.386 pJ a decision, and was not
+  adopted.
+* Cancel devices at 0.9 of the pair (see "Kickback above 1 mV at fast_hot") moved it to 3.14 mV.
+* A 10 mV source in series with one gate at a time moved the trip point by 10 mV for an input
+  device, by 1.7 mV for a latch NMOS and by 0.13 mV or less for any other device (scratch runs at
+  typical). The latch NMOS pair is therefore next after the input pair, with σ 4.7 mV each at
+  W 1 L 0.5. At W 2 L 0.5 the offset's σ is 2.84 mV. The latch nodes carry more capacitance, so a
+  decision takes 0.265, 0.284 and 0.247 pJ at typical, fast_hot and slow_cold, 11 to 14 fJ more,
+  and 5.66, 4.33 and 8.06 ns. Kickback stays at 0.80, 0.95 and 0.63 mV (comparator bench,
+  schematic, 2026-12-23). W 1 L 1, with the same gate area and less junction, gave 2.94 mV and
+  7 fJ more at typical, too close to the limit for 20 samples. With W 2 the converter bench at
+  typical met every row (1.5033 V, no fire in the low half), the drawn core passed DRC and LVS with
+  code 11 at 3.13 MHz or more (core_decided), and the model bench's noise estimate fell from 0.91
+  to 0.87 mV rms (typical). The W 2 devices were adopted, since the offset is a sign-off row and
+  the energy budget was already unmet.
 
 CPU time
 --------
@@ -723,6 +742,13 @@ Noise estimate
    runs from the tail's turn-on until a pair drain has fallen 0.5 V in a 1 mV decision. The latch
    takes over after that and is left out. Referred to the output, the noise is divided by the
    tap ratio.
+
+   A longer tail device lowers the pair's current, so it integrates longer at a higher gm/ID. In
+   scratch runs at typical, tails of W 0.42 and L 1, 2 and 4 gave 0.68, 0.61 and 0.53 mV rms, but
+   the kickback rose to 2.6, 3.0 and 3.2 mV and the decision took up to 17 ns, and the change was
+   not made. Added capacitance on the pair's drains lowers the noise as the square root of that
+   capacitance and costs about 2.2 fJ a decision per femtofarad on each drain, so 0.5 mV that way
+   would add about 0.1 pJ.
 
 The decks are written by tools/block_runs.py into the bench's run folder through
 ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``:
