@@ -2,10 +2,31 @@
 
 import os
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
-from converter_runs import RunError, parse_figures, trim_bits  # noqa: E402
+from converter_runs import RunError, execute, parse_figures, trim_bits  # noqa: E402
+
+
+MISSING_LOGIC = """* co-simulation file missing
+.model logic d_cosim simulation="ivlng" sim_args=["unbuilt/sequencer.vvp"]
+alogic [a] [b] logic
+va a 0 1
+rb b 0 1k
+.control
+op
+.endc
+.end
+"""
+
+
+class Execute(unittest.TestCase):
+    def test_unbuilt_cosimulation_fails(self):
+        print("converter runs: a missing co-simulation build must stop the run")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(RunError):
+                execute(folder, "missing", MISSING_LOGIC)
 
 
 class ParseFigures(unittest.TestCase):

@@ -160,6 +160,11 @@ def execute(folder, name, text):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RunError(f"ngspice exited {result.returncode} on {name}")
+
+    # Fail on a file that ngspice or the co-simulation could not open, such as an unbuilt sequencer
+    for line in (result.stdout + result.stderr).splitlines():
+        if "unable to open" in line.lower():
+            raise RunError(f"{name}: {line.strip()}")
     return result, seconds
 
 
