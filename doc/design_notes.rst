@@ -339,6 +339,15 @@ Clock edges cost the run
    their last counted cycle (``stop when`` on S1's gate), and the sequencer selects its slowest
    clock while in reset, so that a start-up ramp does not pay for 4 MHz edges that switch nothing.
 
+Extracted core needs 10 ns at 1 µA
+   With the extracted core the step check moved the 1 µA output by 3.7 mV at typical and its
+   efficiency by 1.25 points at slow_cold when the 20 ns step was halved. In the slow_cold run at
+   20 ns single clock periods at codes 5 and 6 stretched from about 8 µs to 9.9 and 13.3 µs, which
+   changed the pattern of fires, while runs at 10 ns and 5 ns gave the same periods within 0.01 µs
+   and the same output within 0.02 mV (1.50471 and 1.50469 V, 65.19% and 65.11%, light run decks
+   rerun alone, 2026-12-23). The 1 µA runs and the load step now run at 10 ns, which cost the
+   1 µA run about a third more points.
+
 Zero load comes in single pulses
    At zero load the output droops for 600 to 700 µs between single cycles at code 0 or 1, and the
    input current is averaged over whole intervals between the starts of two bursts of cycles, not
