@@ -109,6 +109,41 @@ Driver energy at fast_hot
    bench). Longer latch pull-ups were tried and dropped, since they raised fast_hot energy to
    3.50 pJ and the brown-out dead time to 22 ns.
 
+Driver energy attempts on 2026-12-23
+   Two cuts were tried against the plan's 3 pJ at fast_hot, 3.3 V (``signoff sim
+   signoff/ilmcap.toml drivers --corner fast_hot``, schematic). The first widened the shifter
+   input pair to W 3 (3.26 pJ) and, separately, halved the strength of the S1/S3 and S6/S7
+   detectors (pull-ups W 0.6, pull-downs L 1.7, 3.24 pJ), so neither was run further. Most of
+   the vin-domain charge goes into the S1, S3 and S7 gates, not into crowbar current.
+
+   The second drove S6's inverter from the shifter's complementary output p2hn, with its pull-up
+   cut to W 0.42 so that S7 still turns on first, which removes the inverter Xg6b. S1 and S3 were
+   also cut from W 6 to W 4, which lowers the g1 and g3 gate charge and the bottom plates'
+   overshoot above vout. energy_pj was 2.95, 2.52 and 2.11 pJ at fast_hot, typical and
+   slow_cold, with no overlap, forced_off 1 and junctions at most 0.19 V (drivers bench). tau1_ns
+   rose to 35.3 ns at slow_cold (switches bench), and both slow_ramp rows held. It is not
+   adopted, because the converter bench could not show regulation: at the committed netlists it
+   stops with 14 cycles, fewer than 15, on the extracted core, and with this change it gave
+   vout_v 1.205 V (``signoff sim signoff/ilmcap.toml converter --corner typical``).
+
+Brown-out level at fast_hot
+   The fall stack (XDf1, XDf2) at W 1, L 0.6 tripped at 1.150, 1.169 and 1.069 V at typical,
+   slow_cold and fast_hot. At W 2, L 1 more of its trip voltage is overdrive, which rises with
+   temperature while the threshold falls, and the switches bench gave ready_fall_v 1.195, 1.168
+   and 1.156 V, with ready_fall_us 13.3, 443 and 1.8 µs and every other figure unchanged. It is
+   not adopted, because the startup bench at typical ended at 1.211 V with this change and the
+   driver change together, and the converter bench fails on the extracted core as described
+   above, so the whole converter could not be checked.
+
+Headroom sense trips on vin − vout
+   With vout held at 1.6 V the sense passes at vin 2.59 V at slow_cold and 2.64 V at typical,
+   so the trip follows vin − vout with a slope of 1, not 1.5. XDnb's drain sits at vout, so the
+   current is set by the XDpb diode at Vsg = vin − vout, not by the tap. At slow_cold the
+   tap is also held 0.24 V above three quarters of vin, because the vout ramp couples onto it
+   through XDnb's gate and the string's picoampere current cannot pull it back within the ramp
+   (switches bench circuit, probed at 8 ms). A fix needs a stronger mirror input or a smaller
+   reference and sense pair, so that XDnb sets the current. No change was tried.
+
 Redirects in control blocks
    ``<`` and ``>`` in a ``.control`` expression are read as output redirects. The benches use
    ``lt`` and ``gt``.
