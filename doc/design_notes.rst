@@ -173,6 +173,41 @@ Capacitor bits as single strips
    array of units and which LVS compared by area against 22 fF cells. Each bit is now 2^k
    instances of the unit cell, with the same capacitance.
 
+Code 11 spread over mismatch
+   Over 20 mismatch samples at typical, code 11 runs at 2.88 to 5.53 MHz (σ 0.75 MHz), and sample
+   16 misses 3 MHz (ratios bench, schematic, 2026-12-23). The whole scale moves, not code 11
+   alone: code 0 runs at 1.6 to 4.4 kHz in the same run. The ramp and trigger currents are copies
+   of pk and nk taken in weak inversion, where a threshold offset of 10 mV moves a copy by about
+   30%. The kit gives pfet_01v8_lvt a threshold matching constant of 10.9 mV µm against 3.4 mV µm
+   for nfet_01v8, so the 1 µm² diodes Xpref and Xpnref each carry about 11 mV of σ, and the nk
+   diode (W 0.5, L 2) about 5 mV with the kit's small-device factor. In sample 16 the nk diode
+   sits 11.7 mV low and the trigger inputs Xpin1 and Xpin2 37 mV and −59 mV off. Three changes
+   were simulated, and none was adopted, so the circuit is as before.
+
+   1. The six devices on pk (Xpref, Xpnref, Xpdump, Xpramp, Xptop, Xptopboost) as regular-Vt
+      pfet_01v8, whose constant is 5.9 mV µm, at the same sizes. No code gave five clock edges
+      within the oscillator bench's window at typical, slow_cold or fast_hot. The higher Vsg
+      leaves the ramp and trigger devices too little headroom, and a longer scratch run at code 11,
+      typical, ran at 1.87 MHz with the ramp swinging 0.38 to 1.33 V.
+   2. The same six lvt devices at L 8 with their widths kept, for four times the area. The
+      oscillator bench gave code 11 at 3.62, 3.72 and 3.39 MHz at typical, slow_cold and fast_hot,
+      ratios 1.738 to 2.189, no runts and 13.4 nA at code 0, typical. Over 20 samples the σ of
+      code 11 halved to 0.37 MHz, but the lower nominal left sample 16 at 2.82 MHz, and its code 9
+      ratio rose to 2.214 (ratios bench, typical, schematic).
+   3. Change 2, and also the nk devices (Xnkdiode, Xnramp, Xnbot, Xnbotboost) at L 8, with the ramp
+      devices widened to W 3.25 to restore the nominal. Over 20 samples code 11 ran at 3.21 to
+      4.19 MHz, which meets its row, but the code 10 ratio reached 2.204 in sample 7 and the lowest
+      ratio fell to 1.636 (ratios bench, typical, schematic). With Xnbit2 narrowed to W 4.16 to
+      pull the code 10 ratio in, the oscillator bench gave code 11 at 3.75 and 4.09 MHz, ratios
+      1.634 to 2.142, no runts and 14.3 and 14.6 nA at code 0 at typical and slow_cold. At fast_hot
+      codes 6 and 7 did not finish within the bench's window. A 60 µs scratch run put code 7 at
+      159 kHz against 216 kHz before the change, with the ramp overshooting to 1.46 V, because the
+      L 8 trigger starve devices slow the trigger from code 5 up.
+
+   Change 3 points the way: long mirrors on both sides take out most of the spread, and the
+   trigger's starve devices need their own fix (for example L 2 devices fed from a separate long
+   diode) before it can be adopted.
+
 Comparator and divider
 ----------------------
 
@@ -542,6 +577,14 @@ crossings/crossings.toml, with vin at 3.0 V throughout, since these blocks run f
 
 At 1.15 V the oscillator's lowest codes crowd together (ratio 1.27 at code 1), because its
 capacitor-bit switches turn off mid-ramp at that supply. It still runs and stays monotonic.
+
+The table's oscillator columns predate the wider ramp (W 2.75). The ratios bench alone was rerun
+at every crossing corner after it (``signoff sim crossings/crossings.toml ratios``, schematic,
+2026-12-23), and the offset and divider columns were not rerun. Code 11 now runs at 3.47 MHz at
+ff 85 °C with res and cap high, which closes that crossing, and at 3.63 to 4.67 MHz at the other
+corners down to 1.40 V. Two crossings now miss. At ss −40 °C and vout 1.40 V the code 7 ratio is
+2.207 against 2.2. At ss −40 °C and vout 1.15 V codes 1 to 4 give no five falling edges within
+the bench's window, so the run prints no ratios there, while code 11 runs at 3.68 MHz.
 
 The switches, drivers and slow_ramp benches passed at ss −40 °C and ff 85 °C with vin 2.7 V, at
 ss −40 °C with res and cap low and at ff 85 °C, 3.3 V with res and cap high, with no overlap, the
