@@ -176,9 +176,11 @@ says so and stands in signoff/pending.
      - The controller's blocks run at 1.40 V and 1.15 V at ss −40 °C and ff 85 °C
        (``make crossings``), and the drivers at both levels.
      - ``make crossings`` (recorded in the design notes)
-     - Met at 1.40 V: code 11 at 3.45 MHz or more, ratios 1.77 to 2.15, decision 7.6 ns at most.
-       At 1.15 V everything keeps working. One passives crossing misses (ff, res and cap high:
-       code 11 at 2.97 MHz, open).
+     - Met at 1.40 V before the ramp was widened: code 11 at 3.45 MHz or more, ratios 1.77 to
+       2.15, decision 7.6 ns at most, and at 1.15 V everything kept working. Rerun with the wider
+       ramp (ratios bench only, 2026-12-23): the ff, res and cap high crossing is now met (code 11
+       at 3.47 MHz), while at ss −40 °C the code 7 ratio is 2.207 at 1.40 V and codes 1 to 4 give
+       no ratio within the bench's window at 1.15 V (open, signoff/pending).
    * - W5
      - A flying capacitor at half its value, as a model-moving fault, is absorbed by the loop at
        typical.
@@ -291,7 +293,8 @@ says so and stands in signoff/pending.
      - Serious
      - A starve boost from code 5 up, and mirror bits 8% wider.
      - oscillator_code11, code11_frequency
-     - Fixed at the corners (3.25 MHz or more). Open over mismatch (4 of 20 samples under 3 MHz).
+     - Fixed at the corners (3.25 MHz or more). Over mismatch 1 of 20 samples runs 2.88 MHz after
+       the ramp was widened for the drawn core (open, three attempts in the design notes).
    * - D14
      - Yosys re-encoded the sequencer's history register one-hot. With ``ready`` released inside
        the registers' recovery window and fire high, two bits could clear together, and the code
