@@ -161,10 +161,9 @@ Xg3 p1h g3 vin vss drivers_invh wn=0.6 wp=1
 Xls2 en2 en2n p2h p2hn vin vss ready_hv nrdy drivers_shifter
 Xg7 p2h g7 vin vss drivers_invh wn=1 wp=1
 * wp 1: S7 gate about 15 fF, 7.5 kohm pull-up at 2.7 V slow_cold, 0.12 ns to turn it off (pfet_g5v0d10v5 table, L 0.5). wn 1, 2.1 kohm, turns it on, one stage from the shifter so that S7 leads S6. Cutting wn from 2, with Xg6 wp from 2, took energy_pj at fast_hot from 3.44 to 3.30
-Xg6b p2h g6i vin vss drivers_invh wn=0.42 wp=0.84
-* minimum size, only Xg6 as load
-Xg6 g6i g6 vin vss drivers_invh wn=1 wp=1
-* wn 1: S6 gate about 4 fF, 2.1 kohm pull-down at 2.7 V slow_cold (nfet_g5v0d10v5 table, L 0.5). wp 1 is enough because S7 already leads S6 on
+Xg6 p2hn g6 vin vss drivers_invh wn=1 wp=0.42
+* wn 1: S6 gate about 4 fF, 2.1 kohm pull-down at 2.7 V slow_cold (nfet_g5v0d10v5 table, L 0.5). Fed from p2hn, which switches first, in place of a
+* second inverter after p2h that cost 0.13 pJ at fast_hot. wp 0.42 slows the rise so that S7 still leads S6 on; wp 1 raised c2top_over_vin_v from 0.062 to 0.094 V at fast_hot
 
 * Wire loads
 * Each net carries 1 fF of local route plus 0.2 fF for every transistor terminal
@@ -187,7 +186,6 @@ Cw_en1 en1 vss 2.8f
 Cw_en1n en1n vss 1.2f
 Cw_en2 en2 vss 2.0f
 Cw_en2n en2n vss 1.6f
-Cw_g6i g6i vss 1.4f
 Cw_g6n g6n vss 1.4f
 Cw_nrdy nrdy vss 1.8f
 Cw_on13 on13 vss 1.6f
@@ -195,8 +193,8 @@ Cw_on24 on24 vss 1.6f
 Cw_on67 on67 vss 1.6f
 Cw_p1h p1h vss 2.2f
 Cw_p1hn p1hn vss 1.2f
-Cw_p2h p2h vss 2.2f
-Cw_p2hn p2hn vss 1.2f
+Cw_p2h p2h vss 1.8f
+Cw_p2hn p2hn vss 1.6f
 Cw_rdy rdy vss 1.8f
 Cw_req1n req1n vss 1.8f
 Cw_req2n req2n vss 1.8f

@@ -3,11 +3,11 @@
 .subckt power_stage vin vout vss g1 g2 g3 g4 g5 g6 g7 ready_hv ready
 
 * phase 1 switches
-XS1 c1t g1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
-* W 6: 7.5 kohm um at Vsg 2.7 V slow_cold, so 1.25 kohm; bench 1.26 kohm typical, 1.21 kohm slow_cold (pfet_g5v0d10v5 table, L 0.5)
+XS1 c1t g1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+* W 4: 7.5 kohm um at Vsg 2.7 V slow_cold, so 1.9 kohm; bench 1.92 kohm typical, 1.88 kohm slow_cold, tau1_ns 35.3 slow_cold (pfet_g5v0d10v5 table, L 0.5). Cut from W 6 for energy_pj, since less gate charge on g1 and g3 and a smaller bottom plate overshoot took fast_hot from 3.10 to 2.96 pJ
 XS2 c1b g2 vout w2 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
 * W 16: 25.4 kohm um at Vsg 1.5 V slow_cold, so 1.59 kohm; bench 1.38 kohm typical, 1.65 kohm slow_cold (pfet_g5v0d10v5 table, L 0.5)
-XS3 c2t g3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+XS3 c2t g3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 * W 6: as S1
 XS4 c2b g4 vout w4 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
 * W 16: as S2
@@ -83,10 +83,10 @@ XDpfref pfall pfall vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 p
 * W 1 L 4: as XDpref
 XDpf nf pfall vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 * W 1 L 4: 1:1 copy of the fall bias
-XDf1 nf vout xf vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.5 as=0.5 pd=3 ps=3
-* W 1 L 0.6: VTH 0.71 V typical (nfet_g5v0d10v5 table, L 0.5); bench ready_fall_v 1.150 typical, 1.176 slow_cold, 1.074 fast_hot
-XDf2 xf xf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.6 ad=0.5 as=0.5 pd=3 ps=3
-* W 1 L 0.6: diode under XDf1
+XDf1 nf vout xf vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+* W 2 L 1: VTH 0.77 V typical (nfet_g5v0d10v5 table, L 1); bench ready_fall_v 1.195 typical, 1.169 slow_cold, 1.156 fast_hot. At L 1 more of the trip is overdrive, which rises with temperature against the falling threshold; W 1 L 0.6 gave 1.150, 1.169 and 1.069
+XDf2 xf xf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+* W 2 L 1: diode under XDf1
 
 * input headroom sense against three quarters of vin
 XT1 tap tap vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.8 ps=1.8

@@ -121,19 +121,21 @@ Driver energy attempts on 2026-12-23
    also cut from W 6 to W 4, which lowers the g1 and g3 gate charge and the bottom plates'
    overshoot above vout. energy_pj was 2.95, 2.52 and 2.11 pJ at fast_hot, typical and
    slow_cold, with no overlap, forced_off 1 and junctions at most 0.19 V (drivers bench). tau1_ns
-   rose to 35.3 ns at slow_cold (switches bench), and both slow_ramp rows held. It is not
-   adopted, because the converter bench could not show regulation: at the committed netlists it
-   stops with 14 cycles, fewer than 15, on the extracted core, and with this change it gave
-   vout_v 1.205 V (``signoff sim signoff/ilmcap.toml converter --corner typical``).
+   rose to 35.3 ns at slow_cold (switches bench), and both slow_ramp rows held. A first
+   converter run gave 1.205 V, but its clone had no sequencer build, so the codes stayed at zero
+   (the runs now stop on a file that ngspice can't open). With the sequencer built, the converter
+   bench gave 1.5028 V and 66.9% with no fire in the clock's low half (``signoff sim
+   signoff/ilmcap.toml converter --corner typical``, with the brown-out change below and the
+   comparator's wider latch, 2026-12-23), so the change is adopted.
 
 Brown-out level at fast_hot
    The fall stack (XDf1, XDf2) at W 1, L 0.6 tripped at 1.150, 1.169 and 1.069 V at typical,
    slow_cold and fast_hot. At W 2, L 1 more of its trip voltage is overdrive, which rises with
    temperature while the threshold falls, and the switches bench gave ready_fall_v 1.195, 1.168
-   and 1.156 V, with ready_fall_us 13.3, 443 and 1.8 µs and every other figure unchanged. It is
-   not adopted, because the startup bench at typical ended at 1.211 V with this change and the
-   driver change together, and the converter bench fails on the extracted core as described
-   above, so the whole converter could not be checked.
+   and 1.156 V, with ready_fall_us 13.3, 443 and 1.8 µs and every other figure unchanged. The
+   startup bench's 1.211 V came from the same missing sequencer build. With it built, startup at
+   typical ended at 1.501 V with no fire in the clock's low half (``signoff sim
+   signoff/ilmcap.toml startup --corner typical``, 2026-12-23), so the change is adopted.
 
 Headroom sense trips on vin − vout
    With vout held at 1.6 V the sense passes at vin 2.59 V at slow_cold and 2.64 V at typical,
