@@ -25,7 +25,7 @@ XPb out outb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=
 
 * input pair, gates at vout level
 XNa outb in sa vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* W 2: 15 uA/um at Vgs 1.16 V slow_cold, so 30 uA, 1.6 times XPa at brown-out (nfet_g5v0d10v5 table, L 0.5); bench dead12_1v15_ns 10.0 slow_cold
+* W 2: 15 uA/um at Vgs 1.16 V slow_cold, so 30 uA, 1.6 times XPa at brown-out (nfet_g5v0d10v5 table, L 0.5); it sets dead12_1v15_ns at brown-out (drivers bench)
 XNb out inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * W 2: as XNa
 
