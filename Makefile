@@ -5,7 +5,7 @@ CONFIG := signoff/ilmcap.toml
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all rtl tables test unit-tests signoff pending blocks converter sequencer flow step-check crossings layout clean
+.PHONY: all rtl tables test unit-tests signoff pending blocks converter sequencer flow step-check crossings layout datasheet clean
 
 all: rtl
 	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER)
@@ -61,6 +61,12 @@ step-check: rtl
 
 crossings:
 	$(PYTHON) crossings/run.py
+
+# Tables and plots of the datasheet from the last signoff run, named by RUN
+RUN ?= last sign-off run
+datasheet:
+	$(PYTHON) tools/datasheet_tables.py --run "$(RUN)"
+	$(PYTHON) tools/datasheet_plots.py
 
 clean:
 	rm -rf build
