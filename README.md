@@ -120,12 +120,14 @@ You need these on the machine:
 | Tool | Used for |
 |---|---|
 | ngspice 45 with the d_cosim code model and its Icarus bridge (ivlng) | every bench; the sequencer runs inside the converter through d_cosim |
-| Icarus Verilog 13 | the sequencer's co-simulation build and its rule test |
-| the SKY130 kit (sky130A) under `PDK_ROOT` | device models and the standard cells that buffer the sequencer's outputs |
+| Icarus Verilog 13 | the sequencer's co-simulation build, its rule test, its self-checking bench and its reset test |
+| the SKY130 kit (sky130A) under `PDK_ROOT` | device models, the standard cells that buffer the sequencer's outputs, and the sky130hd Liberty views of the flow |
 | `signoff` | the project's sign-off, which runs the benches at every corner and holds each figure to the specification |
-| Python 3 (standard library) | device tables, command benches and their tests |
+| Python 3 (standard library) | device tables, command benches, the model, the trim procedure and their tests |
 | gdstk 1.0.2 (PyPI) | the core's layout script |
 | Magic, netgen and KLayout | DRC, LVS and extraction of the drawn core, through `signoff` |
+| yosys, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME` | the sequencer's stock flow on sky130hd |
+| matplotlib (PyPI) | the datasheet's plots only (`make datasheet`), outside CI |
 
 `signoff run` prints one verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in signoff/pending, which CI prints after the run.
@@ -142,9 +144,11 @@ On a fresh machine two commands do all the set-up:
 
 Other targets are `make tables` (gm/ID, current density, threshold and on-resistance tables in
 build/tables, which the sizes in circuits/ cite), `make blocks` (each block's own bench at one
-corner), `make layout` (the core's GDS in build/layout), `make crossings` (the controller blocks
-at the crossing corners, outside CI) and `make step-check` (every whole-converter figure again at
-half the maximum step, outside CI).
+corner), `make layout` (the core's GDS in build/layout), `make sequencer` (the sequencer's bench
+and reset test), `make flow` (the sequencer through the stock OpenROAD flow), `make crossings`
+(the controller blocks at the crossing corners, outside CI), `make step-check` (every
+whole-converter figure again at half the maximum step, outside CI) and `make datasheet` (the
+datasheet's tables and plots from the last `signoff run`, named by `RUN="..."`).
 
 The production trim is searched at 20 µA, 27 °C and Vin 3.0 V. A tester calls `search` from trim/
 with its own measuring function, or writes a datalog and runs
@@ -161,10 +165,11 @@ with its own measuring function, or writes a datalog and runs
 | layout/ | the core's layout script and its picture script |
 | crossings/ | the crossing corners of the controller blocks and their runner |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tools/ | the device-table and netlist generators, the converter runs and waveform measurements of the command benches, and the step check |
+| tools/ | the device-table and netlist generators, the converter and block runs and waveform measurements of the command benches, the step check and the datasheet's table and plot scripts |
 | trim/ | the tester's trim search, which the regulation bench also runs, and its datalog command |
 | tests/ | the sequencer rule test, Python tests, planted faults (tests/faults) and test inputs (tests/cases) |
-| doc/ | the design review table, the design notes and the trim procedure's user guide (doc/trim.rst) |
+| flow/ | the sequencer's stock OpenROAD flow script, its settings and constraints |
+| doc/ | the datasheet (doc/datasheet.rst) and its plots, the design review table, the design notes and the trim procedure's user guide (doc/trim.rst) |
 
 ## Planted faults
 
@@ -174,4 +179,5 @@ signoff plants each fault in a copy of the project and reruns its row.
 |---|---|---|---|
 | tests/faults/trim_bits_reversed.patch | ilmcap | reverses the trim bus at the divider, which puts the output at the centre code at 1.441 V (sign-off run, typical) | regulates_typical |
 | tests/faults/divider_upper_short.patch | ilmcap | draws the divider's upper string 600 µm short, which puts the output at the centre code at 1.406 V and the model's at 1.417 V (model bench on a patched copy, typical, 2026-12-23) | regulates_typical |
+| tests/faults/up_step_not_armed.patch | ilmcap | lets an up-step leave the next up-step at two fires, dropping the three-fire rule, which the sequencer bench counts as 26,106 failed checks (`make sequencer` on a patched copy, 2026-12-23) | sequencer_bench |
 | tests/faults/layout_supply_rail.patch | core | ties every source or drain on a supply to its row's rail, which puts Xndrop's drain on ground and Xpdrop's on vout | LVS |
