@@ -784,14 +784,29 @@ Extracted core is slower than its estimate
    3.13 MHz at typical, slow_cold and fast_hot, every decision at 1 mV right (``signoff run
    signoff/core.toml``, extracted, 2026-12-23).
 
-Core in the converter
+Extracted core chatters at fast_hot in the converter
    With the core's layout key in the models configuration, every whole-converter bench
-   simulates the extracted core. The selects keep an estimated route of about 100 µm from their
-   buffers to the core (10 fF each, in circuits/ilmcap.spice), and the oscillator's ramp start
-   follows Magic's flat net names. The first such run gave 1.5018 V at code 8 with 67.7%
-   efficiency and no fire in the clock's low half, at 190 s of CPU against 150 s for the
-   schematic (``signoff sim ... converter --corner typical``, extracted core, 2026-12-23).
+   simulated the extracted core, with an estimated 10 fF route on each select from its buffer to
+   the core. At typical it regulated as the schematic did: 1.5018 V at code 8 with 67.7%, 65.0%
+   at 20 µA and 63.8% at 1 µA after trim, 58.5 nA at zero load and 1.506 V after start-up, with
+   no fire in the clock's low half (single benches, extracted core, 2026-12-23). The step check
+   held at typical and slow_cold except at 1 µA (see Extracted core needs 10 ns at 1 µA and the
+   step check below).
 
+   The clean-clone run of ``.ci/run`` on 2026-12-23 then counted one or two fires in the clock's
+   low half in each 1 µA run at fast_hot, so those runs were void. The clock there comes in
+   bursts of pulses 3 to 25 ns apart when the ramp reaches a threshold at codes 5 to 7, the same
+   at a 10 ns and a 5 ns step. The trigger's node sch hovers at its switching point, and each
+   clock edge kicks it back through the drawn wiring: clk couples 0.68 fF into the trigger's
+   starved sources st and sb, and the ramp direction node a 0.73 fF, against a few femtofarads on
+   those nets, while the starve current is only 15 nA from code 5 up. The same run took
+   183 core-minutes, over the 180 of the budget, as the extracted core costs 25% more CPU in a
+   20 µA run and about twice as much at light load.
+
+   The whole-converter benches therefore simulate the comparator and oscillator schematics with
+   their estimated wire loads again, and the drawn core is judged on its own configuration. A
+   fix needs the clock routed away from st and sb, or shielded, and a stiffer trigger at codes
+   5 to 7. It stands in signoff/pending (core_in_converter).
 
 Model and trim search
 ---------------------

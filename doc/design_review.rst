@@ -316,8 +316,9 @@ says so and stands in signoff/pending.
      - The whole-converter figures rested on the schematic comparator and oscillator while the
        drawn core missed its own row.
      - Serious
-     - The core was redrawn with a mirrored latch (D10), and every whole-converter bench now
-       simulates the extracted core.
-     - every whole-converter row
-     - Fixed: 1.5018 V at code 8, 67.7% at 20 µA, typical, extracted core (converter bench,
-       2026-12-23).
+     - The core was redrawn with a mirrored latch (D10) and put into every whole-converter bench.
+       At fast_hot its trigger then chattered at codes 5 to 7, kicked by the clock through the
+       drawn wiring, and gave fires in the clock's low half at 1 µA (design notes).
+     - every whole-converter row, once the core is back in them
+     - Open: the whole-converter benches simulate the schematic blocks; a rerouted clock and a
+       stiffer trigger are needed (signoff/pending, core_in_converter).
