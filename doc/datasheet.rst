@@ -76,4 +76,152 @@ Operating conditions
      - typical (tt, 3.0 V, 27 °C), slow_cold (ss, 2.7 V, −40 °C, resistors and capacitors high),
        fast_hot (ff, 3.3 V, 85 °C, resistors and capacitors low)
 
-RESULTS_SECTION
+Performance
+-----------
+
+The figures come from the sign-off run of 2026-12-23 (``.ci/run`` on a clean clone, commit 4be9539) of ``signoff/ilmcap.toml`` and ``signoff/core.toml``. Transistor
+figures are simulated on the schematic with junction areas and estimated wire loads, apart from
+the drawn core's own row, which is simulated on its extracted netlist. Model figures come from
+the Python model with parameters from block simulations of the same run. Each whole-converter
+run counts only with no fire in the clock's low half. The tables under Results are generated
+by tools/datasheet_tables.py and the plots drawn by tools/datasheet_plots.py from that run's
+files (``make datasheet``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Output mean after trim, 20 µA, Vin 2.7 to 3.3 V
+     - 1.498 to 1.506 V
+     - 1.501 to 1.502 V
+     - 1.498 to 1.505 V
+     - 1.46 to 1.54 V
+   * - Output mean after trim, 1 µA, Vin 2.7 to 3.3 V
+     - 1.501 to 1.505 V
+     - 1.503 V
+     - 1.499 to 1.507 V
+     - 1.46 to 1.54 V
+   * - Ripple at 20 µA, Vin 2.7 to 3.3 V
+     - 22 to 43 mV
+     - 17 to 43 mV
+     - 15 to 44 mV
+     - at most 100 mV
+   * - Efficiency at 20 µA, Vin 3.0 V
+     - 69.2%
+     - 70.3%
+     - 64.9%
+     - at least 55%
+   * - Efficiency at 1 µA, Vin 3.0 V
+     - 58.9%
+     - 66.4%
+     - 49.4%
+     - at least 45% at typical
+   * - Input current at zero load, bias included
+     - 41.6 nA
+     -
+     -
+     - at most 200 nA
+   * - Output after a 10 µs or 100 µs Vin ramp, 75 kΩ
+     - 1.501 V
+     - 1.458 V
+     - 1.473 V
+     - 1.40 to 1.60 V
+   * - Lowest output, 1 to 20 µA step, floor 0 and floor 8
+     - 1.066 V and 1.439 V
+     -
+     -
+     - 1.35 V (stretch)
+   * - Model against transistors, output at 20 µA
+     - 3.1 mV
+     - 1.9 mV
+     - 2.7 mV
+     - at most 10 mV
+   * - Efficiency at 1 µA, Vin 3.0 V (model)
+     - 64.9%
+     -
+     -
+     - at least 60% (stretch)
+
+Efficiency and output against load
+   The model's curves run from 0.5 to 30 µA at Vin 3.0 V and each corner's temperature, at the
+   centre trim code. The dots are the transistor runs of the regulation bench after trim.
+
+   .. image:: plots/efficiency.png
+
+   .. image:: plots/output.png
+
+Ripple
+   The output rises by a jump of q_out/Cout at each fire and droops between edges. At 20 µA the
+   loop settles on two adjacent codes from 9 to 11.
+
+   .. image:: plots/ripple.png
+
+Start-up
+   On a Vin ramp the start-up path brings vout up while the controller is held in reset. It
+   clamps vout near 1.4 V while ``ready`` is low. ``ready`` rises once vout reaches about
+   1.32 V and vin is at least 1.5·vout + 0.3 V, and switching takes over at code 11. ``ready``
+   falls again below about 1.15 V (brown-out).
+
+   .. image:: plots/startup.png
+
+Load step
+   With ``floor`` at 0 the loop sits at a low code at 1 µA, and the output droops until the
+   sequencer has climbed enough octaves. A higher floor bounds the droop at the cost of
+   controller current at light load.
+
+   .. image:: plots/load_step.png
+
+Results
+-------
+
+.. include:: datasheet_results.rst
+
+Trim
+----
+
+The trim code is searched once per device at 20 µA, 27 °C and Vin 3.0 V by a binary search on
+the measured mean output and then fused. The Trim procedure document gives the tester's
+interface, its datalog format and its refusals. The sign-off's regulation bench runs the same
+search on the transistors and chose code 8 at every corner.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (µm²)
+   * - Cout, 800 pF MIM
+     - 399,930
+   * - C1 and C2, 10 pF MIM each, together
+     - 9,969
+   * - comparator and oscillator core, drawn
+     - 17,246
+   * - divider, drivers, power switches and start-up path
+     - not drawn yet
+
+Not met
+-------
+
+The rows and items below are open in signoff/pending, each with its best figure and the
+attempts made on it (design notes).
+
+- One of 20 mismatch samples runs code 11 at 2.88 MHz against 3 MHz (code11_frequency). Three
+  attempts on the oscillator's mirrors traded it against the adjacent-code ratios.
+- The converter's benches simulate the schematic comparator and oscillator. With the extracted
+  core, the trigger chattered at codes 5 to 7 at fast_hot and the 1 µA runs there counted fires
+  in the clock's low half (core_in_converter).
+- At ss, −40 °C the code 7 ratio is 2.207 at vout 1.40 V, and codes 1 to 4 give no ratio within
+  the bench's window at 1.15 V (crossings, outside CI).
+- The comparator's input noise, an estimate from ``.noise`` since ngspice has no periodic noise
+  analysis, is 0.87 mV rms at typical (0.70 and 1.08 mV at slow_cold and fast_hot) against the
+  plan's 0.5 mV, and the comparator takes 0.25 to 0.28 pJ a decision against 0.2 pJ.
+- With vout held at 1.6 V, ``ready`` can rise up to 0.11 V of vin before the 1.5·vout + 0.3 V
+  condition at slow_cold, because the headroom sense follows vin − vout.
+- The load step at floor 0 bottoms at 1.066 V against the stretch aim of 1.35 V. Use a floor of 8
+  where a 20 µA step can come without warning.

@@ -522,8 +522,11 @@ Step halving
 
 ``make step-check`` runs each whole-converter bench at its own maximum step and again at half
 of it, at typical and slow_cold (the regulation bench at Vin 3.0 V), and compares every figure
-(tools/step_check.py, its report in build/step_check). It was run on 2026-12-23 on the benches as
-they now stand. Output levels moved by at most 0.82 mV (the load step's lowest output) and
+(tools/step_check.py, its report in build/step_check). The table gives its run of 2026-12-23 on
+the schematic blocks, when the 1 µA runs and the load step still used 20 ns. They now use
+10 ns, and the table shows that the 20 ns figures already held against 10 ns within 0.03 mV and
+0.08 points at 1 µA; the check at 10 ns against 5 ns was made only with the extracted core (below).
+Output levels moved by at most 0.82 mV (the load step's lowest output) and
 efficiencies by at most 0.16 points, against 2 mV and 1 point. With a 20 ns step at 20 µA the
 converter's efficiency at slow_cold had moved by 2.9 points (70.1% against 72.9% at 10 ns), while
 5 ns gave 72.8%, so the 20 µA runs now use 10 ns, which cost no more CPU than 20 ns, since the
@@ -558,6 +561,16 @@ clock edges set the number of points.
      - 1.45283, 1.45283 V; 1.48548, 1.48549 V
 
 Every run of the check counted no fire in the clock's low half.
+
+The check was run again on 2026-12-23 with the extracted core in every whole-converter bench,
+first at the steps above and then with 10 ns at 1 µA and in the load step. The converter,
+quiescent, startup and 20 µA figures held (at most 0.39 mV and 0.23 points). At 20 ns the 1 µA
+figures did not (see Extracted core needs 10 ns at 1 µA). At 10 ns slow_cold held within
+0.02 mV and 0.07 points, but at typical the 1 µA output took one of two values 3.75 mV apart
+(1.49908 V at 10 ns, 1.50283 V at 5 ns and at 20 ns), two fire patterns that a five-cycle window
+does not average out: over 10 and 15 cycles the two runs came within 2.25 and 1.49 mV. The load
+step's floor 0 low point moved by 2.25 mV at 1.0 V. Both are open with the extracted core, which
+the whole-converter benches do not simulate now (core_in_converter).
 
 Crossings
 ---------
@@ -686,9 +699,11 @@ CPU time
 
 Every whole-converter bench runs Gear integration with ``chgtol=1e-16``. The table gives each
 bench's CPU per run (user and system time of its ngspice processes, which the command benches
-print as ``cpu_s``) in the sign-off run of 2026-12-23, with up to eight runs at once on eight
-cores, so a run alone would take somewhat less. The block benches' times are single runs at one
-corner, made while the blocks were worked on (2026-12-22), on the same shared machine.
+print as ``cpu_s``) in the sign-off run of 2026-12-23 (``.ci/run`` on a clean clone, commit
+4be9539), with up to eight runs at once on eight cores, so a run alone takes somewhat less. The
+deck benches print no CPU figure, and their times are single runs at one corner made while the
+blocks were worked on (2026-12-22), on the same machine. The flow and the sequencer bench were
+timed alone on one core (2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -701,34 +716,46 @@ corner, made while the blocks were worked on (2026-12-22), on the same shared ma
      - Plan's budget per run
    * - converter (20 µA, 5 + 10 cycles)
      - 10 ns
-     - 3 corners, and 3 more for the planted fault
-     - 145 to 158 s
-     - 15 min
+     - 3 corners, and 2 more for the planted circuit faults
+     - 138 to 155 s
+     - 12 min
      - 2 min
-   * - regulation (5 trim trials of 1 + 3 cycles, 20 µA 2 + 8, 1 µA 2 + 5)
-     - 10 ns, 20 ns at 1 µA
+   * - regulation (4 or 5 trim trials of 1 + 3 cycles, 20 µA 2 + 8, 1 µA 2 + 5)
+     - 10 ns
      - 3 corners × 3 Vin
-     - 253 to 365 s
-     - 47 min
+     - 362 to 474 s
+     - 60 min
      - 8 min
    * - quiescent (zero load, 2 intervals after the first burst)
      - 50 ns
      - 1
-     - 210 s
+     - 209 s
      - 3.5 min
      - 5 min
    * - startup (10 µs and 100 µs ramps, 6 + 3 cycles after hand-over)
      - 50 ns
      - 3
-     - 143 to 164 s
-     - 7.5 min
+     - 142 to 197 s
+     - 8 min
      - 6 min
    * - step (floor 0 and 8)
-     - 20 ns
+     - 10 ns
      - 1
-     - 269 s
-     - 4.5 min
+     - 345 s
+     - 5.7 min
      - 6 min
+   * - model (block decks, then the converter at 20 µA)
+     - 10 ns in the converter run
+     - 3
+     - 190 to 226 s
+     - 10 min
+     - 5 min
+   * - trim_search (taps, trip point and stage decks, then the model)
+     - per deck
+     - 20 samples
+     - 15 to 21 s
+     - 5.7 min
+     - 0.5 min
    * - switches, drivers, comparator, oscillator, divider, slow_ramp
      - per deck
      - 3 corners each
@@ -741,6 +768,12 @@ corner, made while the blocks were worked on (2026-12-22), on the same shared ma
      - 6.8, 12.9, 29.2 s
      - 16 min
      - 0.5 min (trim search)
+   * - sequencer, flow
+     - 
+     - 1 each
+     - 3.3 s, 102 s
+     - 1.8 min
+     - 2, 10 min
    * - core (signoff/core.toml: DRC, LVS, extraction, core bench, fault)
      - 0.2 ns
      - 3 corners
@@ -748,9 +781,10 @@ corner, made while the blocks were worked on (2026-12-22), on the same shared ma
      - 2 min
      - 3 min
 
-The sum is about 105 core-minutes. The operating system counted 94 user-minutes for the whole
-``signoff run signoff/ilmcap.toml`` (14.5 minutes on 8 cores) and 2 for ``signoff/core.toml``,
-against the plan's 150.
+The sum is about 134 core-minutes. The operating system counted 136 user-minutes for the whole
+``.ci/run`` (23 minutes on 8 cores), against the plan's 180 with the model and logic. With the
+extracted core in the whole-converter benches the same run took 183 user-minutes (33 minutes on
+8 cores, with other runs on the machine), over the budget.
 
 Layout
 ------

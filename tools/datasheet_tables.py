@@ -128,7 +128,7 @@ def results_table(rows, values, pending, made_on):
             row = dict(row, unit="MHz", **{key: row[key] / 1e6 for key in ("min", "max") if key in row})
             figures = [(where, value / 1e6, "MHz", netlist) for where, value, _, netlist in figures]
         cells = corner_cells(row, figures)
-        netlists = sorted({netlist for _, _, _, netlist in figures}) or ["none"]
+        netlists = sorted({"extracted" if netlist == "layout" else netlist for _, _, _, netlist in figures}) or ["none"]
         kind = made_on.get(row["name"], ", ".join(netlists))
         about = row.get("about", "")
         supplies = row.get("at", {}).get("vdd")
@@ -225,10 +225,13 @@ def main():
     sections = []
     for config, folder, title in (("signoff/ilmcap.toml", "ilmcap", "Converter, blocks, model and logic"),
                                   ("signoff/core.toml", "core", "Drawn core")):
-        print(f"reading {config} and build/signoff/{folder}/spec/values.csv")
+        path = os.path.join(arguments.build, folder, "spec", "values.csv")
+        print(f"reading {config} and {path}")
         rows = read_rows(config)
-        values = read_values(os.path.join(arguments.build, folder, "spec", "values.csv"))
+        values = read_values(path)
         made_on = {row["name"]: "model" for row in rows if "(model)" in row.get("about", "")}
+        made_on.update({row["name"]: "RTL in Icarus" for row in rows if row["name"].startswith("sequencer_")})
+        made_on.update({row["name"]: "routed by OpenROAD" for row in rows if row["name"].startswith("flow_")})
         sections += [title, "^" * len(title), ""] + results_table(rows, values, pending, made_on) + [""]
         if folder == "ilmcap":
             title = "Oscillator frequency per code"

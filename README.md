@@ -23,81 +23,89 @@ the power switches are g5v0d10v5 devices.
 
 ## Results
 
-The figures below come from one `signoff run signoff/ilmcap.toml` on 2026-12-23 (the sign-off run),
-on the schematic: transistors with junction areas and estimated wire loads on every net. The
-comparator and oscillator are also drawn as one core, which `signoff run signoff/core.toml` checks
-on its own (see Layout). Each whole-converter run starts regulated, stops on its last counted
-switching cycle, and counts only with no fire in the clock's low half. Unmet rows stand in
-signoff/pending with their reasons.
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on
+2026-12-23 (commit 4be9539, the sign-off run), which ran `signoff run` on both configurations.
+The converter's figures are simulated on the schematic: transistors with junction areas and
+estimated wire loads on every net. The comparator and oscillator are also drawn as one core,
+which `signoff/core.toml` judges on its extracted netlist (see Layout). Each whole-converter run
+starts regulated, stops on its last counted switching cycle, and counts only with no fire in the
+clock's low half. Unmet rows stand in signoff/pending with their reasons, and the datasheet
+(doc/datasheet.rst) lists every row at every corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| regulates_typical, output mean at the centre trim code, 20 µA | 1.46 to 1.54 V | 1.501 V | | | met |
-| regulates, the same at every corner | 1.40 to 1.60 V | 1.501 V | 1.501 V | 1.504 V | met |
+| regulates_typical, output mean at the centre trim code, 20 µA | 1.46 to 1.54 V | 1.502 V | | | met |
+| regulates, the same at every corner | 1.40 to 1.60 V | 1.502 V | 1.501 V | 1.504 V | met |
 | loop_settles, codes visited at 20 µA | at most 2 | 2 | 2 | 2 | met |
-| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.499 / 1.497 / 1.504 V | 1.501 / 1.500 / 1.504 V | 1.497 / 1.500 / 1.510 V | met |
-| ripple_20u, 2.7 / 3.0 / 3.3 V | at most 100 mV | 18 / 25 / 46 mV | 16 / 33 / 49 mV | 25 / 35 / 53 mV | met |
-| efficiency_20u, 3.0 V | at least 55% | 67.8% | 69.5% | 68.5% | met |
-| vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.500 / 1.503 / 1.506 V | 1.501 / 1.504 / 1.504 V | 1.491 / 1.499 / 1.492 V | met |
-| efficiency_1u, 3.0 V | at least 45% | 61.8% | | | met |
-| quiescent, zero load, bias included | at most 200 nA | 39.2 nA | | | met |
-| startup, lowest output after 10 µs and 100 µs Vin ramps | 1.40 to 1.60 V | 1.496 V | 1.453 V | 1.485 V | met |
-| load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 1.025 V | | | stretch, missed |
-| sequencer and flow rows | | | | | not built yet |
+| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.498 / 1.500 / 1.506 V | 1.501 / 1.502 / 1.502 V | 1.498 / 1.501 / 1.505 V | met |
+| ripple_20u, 2.7 / 3.0 / 3.3 V | at most 100 mV | 22 / 32 / 43 mV | 17 / 34 / 43 mV | 15 / 30 / 44 mV | met |
+| efficiency_20u, 3.0 V | at least 55% | 69.2% | 70.3% | 64.9% | met |
+| vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.501 / 1.505 / 1.503 V | 1.503 / 1.503 / 1.503 V | 1.499 / 1.501 / 1.507 V | met |
+| efficiency_1u, 3.0 V | at least 45% | 58.9% | | | met |
+| quiescent, zero load, bias included | at most 200 nA | 41.6 nA | | | met |
+| startup, lowest output after 10 µs and 100 µs Vin ramps | 1.40 to 1.60 V | 1.501 V | 1.458 V | 1.473 V | met |
+| trim_search, search against the exhaustive best code, 20 samples (model) | at most 1 code | 0 in every sample | | | met |
+| model_agreement, model against transistors at 20 µA (model) | at most 10 mV | 3.1 mV | | | met |
+| sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 9.81 ns, 0.29 ns | | | met |
+| load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 1.066 V | | | stretch, missed |
+| model_efficiency_1u (stretch, model) | at least 60% | 64.9% | | | stretch, met |
 
-The model rows were run on their own with `signoff sim` on 2026-12-23 (see the design notes,
-Model and trim search). The model's output mean at 20 µA lies 3.9, 2.8 and 2.2 mV above the
-transistors at typical, slow_cold and fast_hot (model_agreement, at most 10 mV), the search on
-the model lands on the exhaustive best code in all 20 mismatch samples (trim_search), and the
-model gives 64.7% at 1 µA, Vin 3.0 V, typical (model_efficiency_1u, stretch, at least 60%).
-
-The regulation bench's own trim search chose code 8 at every corner. At floor 8 the load step bottoms at 1.393 V. The
-efficiency at 1 µA is 61.8% at typical and 41 to 46% at fast_hot, where no row holds it.
+The regulation bench's own trim search chose code 8 at every corner. At floor 8 the load step
+bottoms at 1.439 V. The efficiency at 1 µA is 58.9% at typical, 66.4% at slow_cold and 49.4% at
+fast_hot, where no row holds it. The model reads high at light load (64.9% at typical), most
+likely because it leaves out the flying capacitors' leakage between fires.
 
 The project adds its own rows beside the locked ones, all met in the sign-off run unless stated:
 
 | Rows | Figure |
 |---|---|
-| low_half_fires of the converter, regulation, quiescent, step and startup runs | 0 in every run |
-| switch_junctions, bottom_plate_dip | junctions at most 0.18 V forward, C1's bottom plate at least −0.12 V |
+| low_half_fires of the converter, regulation, quiescent, step, startup and model runs | 0 in every run |
+| switch_junctions, bottom_plate_dip | junctions at most 0.19 V forward, C1's bottom plate at least −0.12 V |
 | slow_ramp_peak, slow_ramp_ready (10 ms ramps) | peak at most 1.444 V, vin at least 0.014 V past the ready condition |
-| oscillator_code11, oscillator ratios, runts | 3.25 MHz or more, ratios 1.79 to 2.15, no runt |
-| comparator_decision at 1 mV | 6.1 ns at most |
+| oscillator_code11, oscillator ratios, runts | 3.79 MHz or more, ratios 1.75 to 2.14, no runt |
+| comparator_decision at 1 mV | 8.1 ns at most |
 | divider settling, codes 0 and 15 | 0.072 µs at most |
-| phase time constants at slow_cold | 28.7 and 25.6 ns |
-| comparator_offset, 20 samples | σ 3.16 mV against 3 mV, unmet |
+| phase time constants | at most 35.3 and 25.6 ns (slow_cold) |
+| model_agreement_corners | 3.1, 1.9 and 2.7 mV |
+| comparator_offset, 20 samples | σ 2.84 mV |
 | trim_reach, 20 samples | 4.45 mV at most |
-| oscillator ratios, 20 samples | 1.73 to 2.20 |
-| code11_frequency, 20 samples | 2.44 to 4.69 MHz, 4 under 3 MHz, unmet |
+| oscillator ratios, 20 samples | 1.70 to 2.19 |
+| code11_frequency, 20 samples | 2.88 to 5.53 MHz, 1 under 3 MHz, unmet |
+| trim_holds, 20 samples (model) | trimmed output within 6.4 mV of 1.5 V over Vin 2.7 to 3.3 V and −40 to 85 °C |
 
-Before trim the output setpoint has a spread of 6.2 mV σ over the 20 samples (1.484 to
-1.508 V, taps bench), most of it the comparator's offset referred to the output, and the trim
-reaches within 4.45 mV of 1.5 V in every sample.
+Before trim the output at the centre code has a spread of 4.7 mV σ over the 20 samples (−5.5 to
++16.7 mV from 1.5 V), most of it the comparator's offset (σ 2.84 mV) referred to the output.
+After trim it lies within 4.4 mV of 1.5 V in every sample, with 2.7 mV σ (trim_search bench,
+model on each sample's transistor block figures).
 
 ## Layout
 
 The comparator and oscillator are drawn as one core by layout/core.py (gdstk), which reads the
-device sizes from their schematics. The input pair and its cancel devices sit in a
-common-centroid row with dummies, the mirror bits in a two-row common-centroid array of unit
-devices, and the capacitor bits in a 16 × 8 array of 22 fF MIM units.
+device sizes from their schematics. The input pair and its cancel devices, the latch and its
+reset devices are drawn and routed as mirror images about the comparator's axis, with dummies.
+The mirror bits sit in a two-row common-centroid array of unit devices, and the capacitor bits in
+an array of 22 fF MIM units.
 
 ![core layout](doc/core_layout.png)
 
-| Check (`signoff run signoff/core.toml`, 2026-12-23) | Result |
+| Check (`signoff run signoff/core.toml`, sign-off run) | Result |
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | 0 errors |
-| LVS, Magic and netgen, against circuits/core.spice | match, 169 devices after parallel units are merged |
-| extracted wiring | 1716 fF |
-| core_decided: code 11 frequency with right decisions at 1 mV, extracted | unmet: 2.40, 2.33 and 2.20 MHz, and 1 or 2 wrong decisions of 3 |
+| LVS, Magic and netgen, against circuits/core.spice | match |
+| core_decided: code 11 frequency with right decisions at 1 mV, extracted | 3.90, 3.73 and 3.13 MHz at typical, slow_cold and fast_hot, every decision right |
 
-Because the extracted core misses its row, the whole-converter benches still simulate the
-schematic.
+The whole-converter benches simulate the comparator and oscillator schematics with their
+estimated wire loads. With the extracted core in them, the oscillator's trigger chattered at
+codes 5 to 7 at fast_hot, kicked by the clock through the drawn wiring, and the 1 µA runs there
+counted fires in the clock's low half (design notes, Extracted core chatters at fast_hot in the
+converter). This stands in signoff/pending as core_in_converter.
 
 | Area | µm² |
 |---|---|
 | Cout, 800 pF | 399,930 |
-| C1 and C2, 10 pF each | 9,969 |
-| comparator and oscillator core, drawn | 18,743 |
+| C1 and C2, 10 pF each, together | 9,969 |
+| comparator and oscillator core, drawn | 17,246 |
 | divider, drivers, power switches and start-up path | not drawn yet |
 
 ## Ports
