@@ -88,25 +88,33 @@ XDf1 nf vout xf vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XDf2 xf xf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 * W 2 L 1: diode under XDf1
 
-* input headroom sense against three quarters of vin
-XT1 tap tap vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.8 ps=1.8
-* W 0.42 L 20: 0.75 V each, under the 1.05 V threshold, pA (pfet_g5v0d10v5 table, L 4); own well for an equal split
-XT2 t2 t2 tap tap sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.8 ps=1.8
+* input headroom sense against two thirds of vin
+XT1 t1 t1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+* W 4 L 2: 0.45 to 0.55 V each, deep subthreshold, 0.46 pA at 2.7 V slow_cold and 0.49 nA at 3.3 V fast_hot (DC sweep); own well for an equal split
+XT2 tap tap t1 t1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * as XT1
-XT3 t3 t3 t2 t2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.8 ps=1.8
+XT3 t3 t3 tap tap sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * as XT1
-XT4 vss vss t3 t3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.8 ps=1.8
+XT4 t4 t4 t3 t3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * as XT1
+XT5 t5 t5 t4 t4 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+* as XT1
+XT6 vss vss t5 t5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
+* as XT1
+XDct vin tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 10 um square, 200 fF: with XDcb a 2:1 divider that holds the tap at two thirds of vin through ramps, which the picoampere string cannot follow
+XDcb tap vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* 7.07 um square, 100 fF: lower half of the divider, which also takes most of the charge that the vout ramp couples through XDnb's gate
 XDpb nb nb pb vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 * W 1 L 4: mirror input
 XDsb pb ready_hv vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * W 1: switch only
-XDnb nb tap vout vss sky130_fd_pr__nfet_05v0_nvt w=22 l=2 ad=11 as=11 pd=45 ps=45
-* W 22 L 2: VTH 0.12 V typical (nfet_05v0_nvt table, L 2); with body effect, bench ready_vin_margin_1v45_v 0.005 typical, -0.036 slow_cold, 0.166 fast_hot
-XDpbm nbo nb pb vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-* W 1 L 4: as XDpb
-XDbr nbo vss bs vss sky130_fd_pr__nfet_05v0_nvt w=22 l=2 ad=11 as=11 pd=45 ps=45
-* W 22 L 2: zero-Vgs reference, 69 nA typical, 1 nA slow_cold (nfet_05v0_nvt table, L 2), equal to XDnb
+XDnb nb tap vout vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+* W 1 L 4: small, so that XDpb stays well inside vin - vout at the trip and XDnb sets the current, and its gate couples little of the vout ramp onto the tap. At W 22 L 2 it sat in triode and the trip followed vin - vout. Bench ready_vin_margin_1v45_v 0.044 typical, 0.135 slow_cold, 0.044 fast_hot
+XDpbm nbo nb pb vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 m=4 mult=4
+* four W 1 L 4 units: trips when XDnb carries a quarter of the reference, which takes about 0.09 V off the late trip of the two-thirds tap; one W 4 device did not scale in a DC sweep
+XDbr nbo vss bs vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+* W 1 L 4: zero-Vgs reference, 1.34 nA typical, 20 pA slow_cold (nfet_05v0_nvt table, L 4), equal to XDnb
 XDbs bs nready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * W 1: switch only
 XDbz nbo rdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.8 ps=1.8
@@ -218,9 +226,9 @@ Cw_lnf lnf vss 1.0f
 Cw_lp lp vss 1.4f
 Cw_m m vss 1.0f
 Cw_na na vss 1.6f
-Cw_nb nb vss 1.6f
+Cw_nb nb vss 2.2f
 Cw_nbn nbn vss 1.4f
-Cw_nbo nbo vss 1.6f
+Cw_nbo nbo vss 2.2f
 Cw_nc nc vss 1.4f
 Cw_nf nf vss 1.4f
 Cw_nready nready vss 3.0f
@@ -228,7 +236,7 @@ Cw_oka oka vss 1.4f
 Cw_okb okb vss 1.4f
 Cw_okf okf vss 1.4f
 Cw_pa pa vss 1.0f
-Cw_pb pb vss 1.4f
+Cw_pb pb vss 2.0f
 Cw_pboost pboost vss 1.0f
 Cw_pfall pfall vss 1.4f
 Cw_pref pref vss 1.6f
@@ -236,9 +244,11 @@ Cw_r2 r2 vss 1.2f
 Cw_rdd rdd vss 1.2f
 Cw_rdn rdn vss 1.6f
 Cw_sa sa vss 1.0f
-Cw_t2 t2 vss 1.2f
+Cw_t1 t1 vss 1.2f
 Cw_t3 t3 vss 1.2f
-Cw_tap tap vss 1.4f
+Cw_t4 t4 vss 1.2f
+Cw_t5 t5 vss 1.2f
+Cw_tap tap vss 1.8f
 Cw_ub ub vss 1.6f
 Cw_us us vss 1.2f
 Cw_vg vg vss 1.6f

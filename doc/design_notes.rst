@@ -144,7 +144,38 @@ Headroom sense trips on vin − vout
    tap is also held 0.24 V above three quarters of vin, because the vout ramp couples onto it
    through XDnb's gate and the string's picoampere current cannot pull it back within the ramp
    (switches bench circuit, probed at 8 ms). A fix needs a stronger mirror input or a smaller
-   reference and sense pair, so that XDnb sets the current. No change was tried.
+   reference and sense pair, so that XDnb sets the current.
+
+   Three attempts were made on 2026-12-23 (switches bench, ``signoff sim signoff/ilmcap.toml
+   switches --corner C``, schematic). A DC sweep with an ideal tap showed first that with XDnb and
+   XDbr cut from W 22 L 2 to W 1 L 4, XDnb sets the current and the trip moves with 1.5·vout, but
+   at three quarters of vin it comes 0.16 V early at every corner. At two thirds it comes 0.13
+   to 0.18 V late.
+
+   The first attempt used the W 1 L 4 pair with a string of six W 4 L 2 devices tapped at two
+   thirds. At slow_cold the margins fell to −0.139 and −0.212 V (ready_vin_margin_1v45_v and
+   ready_vin_margin_1v6_v), and in the slow_ramp bench ``ready`` never rose on the ramp to
+   2.7 V. The string passes 0.46 pA at slow_cold, so after the vout ramp the tap sat at 0.99 of
+   vin and was still at 0.80 of vin 6 ms later. It was not adopted.
+
+   The second attempt added a 200 fF and 100 fF MIM divider on the tap (XDct, XDcb), which holds
+   it within 0.013 of two thirds through the ramps. The margins were 0.112 and 0.156 V at
+   typical, 0.182 and 0.226 V at slow_cold, and 0.132 and 0.167 V at fast_hot. At slow_cold the
+   trip at vout 1.5 V then lies just above 2.7 V, so the bench's operating point settled with the
+   latch reset and idet_na read 16.4 nA (0.135 nA before). It was not adopted.
+
+   The third attempt also makes XDpbm four W 1 L 4 units, so that the sense trips when XDnb
+   carries a quarter of the reference current. A single W 4 device did not move the trip in the
+   DC sweep. The margins were 0.044 and 0.087 V at typical, 0.135 and 0.173 V at
+   slow_cold, and 0.044 and 0.080 V at fast_hot, and every other switches figure stayed as it was
+   (idet_na 4.86, 0.144 and 50.3 nA, with 51.9 nA at fast_hot before). The slow_ramp bench gave
+   ready_margin_v 0.133, 0.070 and 0.052 V with vout_peak_v at most 1.451 V, and the drivers
+   rows held at every corner. The startup bench ended at 1.501 V at typical and 1.458 V at
+   slow_cold, and the converter bench gave 1.5015 V and 68.5% at typical, every run with no fire
+   in the clock's low half (``signoff sim signoff/ilmcap.toml startup --corner typical``, ``...
+   --corner slow_cold`` and ``... converter --corner typical``, schematic, 2026-12-23), so the
+   change is adopted. The trip now rises with about 1.75·vout, because the native's threshold
+   rises with vout through its body, so the margin grows by about 0.04 V from vout 1.45 to 1.6 V.
 
 Redirects in control blocks
    ``<`` and ``>`` in a ``.control`` expression are read as output redirects. The benches use
