@@ -265,6 +265,60 @@ Kickback above 1 mV at fast_hot
    every row (1.5019 V, no fire in the low half), and the drawn core passed DRC and LVS with code 11
    at 3.13 MHz or more (core_decided). This change was adopted.
 
+Comparator energy above 0.2 pJ
+   The comparator takes 0.265, 0.284 and 0.247 pJ a decision at typical, fast_hot and slow_cold
+   (comparator bench, schematic, 2026-12-23). A scratch copy of the bench with a sense source in
+   each PMOS supply branch split the 177 fC a decision at typical as follows.
+
+   ==================================================  ========
+   Branch                                              Charge
+   ==================================================  ========
+   Cancel clock (clkk, the cancel channels)            37 fC
+   Output gate and driver (deca, firen, fire)          34 fC
+   Pair drain precharge (dinp, dinn)                   32 fC
+   Latch outputs (outa, outb)                          28 fC
+   Clock buffers (clkn, clkb)                          25 fC
+   Tail precharge (tail, the pair's channel)           21 fC
+   ==================================================  ========
+
+   No branch holds much more than a fifth, so the limit can't be met by one device. Attempt 2 took the
+   largest share down with cancel devices of W 1.4 in place of 1.8 (0.7 of the pair's channel).
+   It was not adopted, because the tap then dips further at the evaluation edge.
+
+   ===========  ===========  ============  ==========
+   Corner       Energy       Kickback      Decision
+   ===========  ===========  ============  ==========
+   typical      0.253 pJ     1.40 mV       5.84 ns
+   fast_hot     0.270 pJ     1.75 mV       4.31 ns
+   slow_cold    0.238 pJ     1.05 mV       7.87 ns
+   ===========  ===========  ============  ==========
+
+   These figures come from the comparator bench on the schematic (2026-12-23). The cancel devices
+   are pinned near 0.9 of the pair by the 1 mV kickback limit, and 9 to 14 fJ is all they can give
+   without it.
+
+Comparator noise above 0.5 mV
+   The noise estimate integrates the replica pair's noise up to 1/(2 Tint). At typical Tint is
+   0.64 ns and the estimate is 0.87 mV rms (comparator bench, schematic, 2026-12-23). The
+   estimate falls only as the drain capacitance times the pair's gm/ID grows, and the pair's gm/ID
+   is set by its 0.9 V input and the switch tail. Attempt 1 put a 20 fF MIM capacitor (W 3.2
+   L 3.2) on each pair drain to lengthen the integration. It was not adopted, because the energy
+   rose by 0.1 pJ and kickback went over 1 mV at typical and fast_hot.
+
+   ===========  ===========  ===========  ==========  ===========  ==========
+   Corner       Noise        Tint         Energy      Kickback     Decision
+   ===========  ===========  ===========  ==========  ===========  ==========
+   typical      0.57 mV      1.64 ns      0.364 pJ    1.18 mV      6.58 ns
+   fast_hot     0.72 mV      1.35 ns      0.370 pJ    1.33 mV      5.47 ns
+   slow_cold    0.44 mV      2.11 ns      0.364 pJ    0.99 mV      8.54 ns
+   ===========  ===========  ===========  ==========  ===========  ==========
+
+   These figures come from the comparator bench on the schematic (2026-12-23). Reaching 0.5 mV at
+   fast_hot this way would need about 40 fF on each drain and about 0.47 pJ a decision, so the
+   noise and energy rows pull against each other. Scratch runs of the bench with an L 1 tail
+   (cancel devices of W 1.0 and 1.4) gave 0.74 mV at typical with 1.9 to 2.4 mV of kickback and no
+   energy saved, because the longer tail loads clkb as much as it saves in the pair's channel.
+
 Reference input jumped by 100 mV
    Behind 100 kΩ, inp had only gate capacitance, so the cancel edge kicked it freely. A 4 pF MIM
    capacitor on inp inside the comparator holds it.
