@@ -47,10 +47,10 @@ Xlatchna outa outb dinp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.
 * W 2 L 0.5: sigma 3.3 mV (nfet_01v8 Vth matching), a sixth of it at the input, which takes the offset sigma from 3.14 to 2.84 mV (offset bench)
 Xlatchnb outb outa dinn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * W 2 L 0.5: sigma 3.3 mV (nfet_01v8 Vth matching), a sixth of it at the input, which takes the offset sigma from 3.14 to 2.84 mV (offset bench)
-Xlatchpa outa outb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 0.5: off 0.46 pA/um at fast_hot (pfet_01v8 table, L 0.5), sigma 8.3 mV, acts only once the outputs have split
-Xlatchpb outb outa vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 0.5: off 0.46 pA/um at fast_hot (pfet_01v8 table, L 0.5), sigma 8.3 mV, acts only once the outputs have split
+Xlatchpa outa outb vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W 0.5 L 0.5: off 0.46 pA/um at fast_hot (pfet_01v8 table, L 0.5), acts only once the outputs have split, so half of W 1 costs no speed and less charge on outa
+Xlatchpb outb outa vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W 0.5 L 0.5: off 0.46 pA/um at fast_hot (pfet_01v8 table, L 0.5), acts only once the outputs have split, so half of W 1 costs no speed and less charge on outb
 
 * Reset switches
 Xresetoa outa clkb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -118,15 +118,15 @@ Xaoin3 aoimid clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 * W 0.42: series pair of the AND branch, static timing (nfet_01v8 table, L 0.15)
 Xaoip1 aoitop deca vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * W 0.5 L 0.25: keeps the load on deca, lifts firen only at reset, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
-Xaoip2 firen held aoitop vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W 0.84 L 0.25: drives only the output stage, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
-Xaoip3 firen clkn aoitop vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* W 0.84 L 0.25: drives only the output stage, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
+Xaoip2 firen held aoitop vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W 0.5 L 0.25: drives only the W 0.42 output stage, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
+Xaoip3 firen clkn aoitop vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W 0.5 L 0.25: drives only the W 0.42 output stage, off 1.7 pA/um at fast_hot (pfet_01v8 sweep)
 
 * Output driver
-Xdrvn fire firen vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-* W 0.65: 1.8 kohm at fast_hot, 1196 ohm um (nfet_01v8 table, L 0.15), drives a driver input and a standard-cell input, about 8 fF, in 1 ns
-Xdrvp fire firen vout vout sky130_fd_pr__pfet_01v8 w=1.3 l=0.18 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xdrvn fire firen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 0.42: minimum, 2.8 kohm at fast_hot, 1196 ohm um (nfet_01v8 table, L 0.15), drives a driver input and a standard-cell input, about 8 fF, well inside 1 ns
+Xdrvp fire firen vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * L 0.18: off 0.79 nA/um at fast_hot with 79% of the drive of L 0.15 (pfet_01v8 sweep), the rising edge of fire ends the decision
 
 * Wire loads

@@ -220,7 +220,7 @@ attempts made on it (design notes).
   the bench's window at 1.15 V (crossings, outside CI).
 - The comparator's input noise, an estimate from ``.noise`` since ngspice has no periodic noise
   analysis, is 0.87 mV rms at typical (0.70 and 1.08 mV at slow_cold and fast_hot) against the
-  plan's 0.5 mV, and the comparator takes 0.25 to 0.28 pJ a decision against 0.2 pJ.
+  plan's 0.5 mV, and the comparator takes 0.24 to 0.28 pJ a decision against 0.2 pJ.
 - With vout held at 1.6 V, ``ready`` can rise up to 0.11 V of vin before the 1.5·vout + 0.3 V
   condition at slow_cold, because the headroom sense follows vin − vout.
 - The load step at floor 0 bottoms at 1.066 V against the stretch aim of 1.35 V. Use a floor of 8

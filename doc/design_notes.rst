@@ -266,8 +266,8 @@ Kickback above 1 mV at fast_hot
    at 3.13 MHz or more (core_decided). This change was adopted.
 
 Comparator energy above 0.2 pJ
-   The comparator takes 0.265, 0.284 and 0.247 pJ a decision at typical, fast_hot and slow_cold
-   (comparator bench, schematic, 2026-12-23). A scratch copy of the bench with a sense source in
+   Before attempt 3 the comparator took 0.265, 0.284 and 0.247 pJ a decision at typical, fast_hot
+   and slow_cold (comparator bench, schematic, 2026-12-23). A scratch copy of the bench with a sense source in
    each PMOS supply branch split the 177 fC a decision at typical as follows.
 
    ==================================================  ========
@@ -296,6 +296,27 @@ Comparator energy above 0.2 pJ
    These figures come from the comparator bench on the schematic (2026-12-23). The cancel devices
    are pinned near 0.9 of the pair by the 1 mV kickback limit, and 9 to 14 fJ is all they can give
    without it.
+
+   Attempt 3 trimmed the devices that only carry a finished decision. The latch PMOS went from
+   W 1 to W 0.5, the output driver from W 0.65 and 1.3 to W 0.42 and 0.84, and the AND branch's
+   PMOS pair on firen from W 0.84 to W 0.5. The latch PMOS act only once the outputs have split,
+   and fire still drives its 8 fF well inside 1 ns.
+
+   ===========  ===========  ============  ==========
+   Corner       Energy       Kickback      Decision
+   ===========  ===========  ============  ==========
+   typical      0.258 pJ     0.81 mV       5.47 ns
+   fast_hot     0.277 pJ     0.95 mV       4.14 ns
+   slow_cold    0.238 pJ     0.64 mV       7.47 ns
+   ===========  ===========  ============  ==========
+
+   These figures come from the comparator bench on the schematic (2026-12-23). The decisions got
+   faster, and leakage at fast_hot went from 2.41 to 2.48 nA. The offset's σ stayed at 2.84 mV (offset bench,
+   20 samples, typical), the model bench at typical met every row (3.0 mV agreement, noise
+   estimate 0.87 mV, no fire in the low half), and the converter bench at typical met every row
+   (1.5017 V, no fire in the low half). After ``make layout`` the drawn core passed DRC and LVS
+   with code 11 at 3.13 MHz (``signoff run signoff/core.toml``, PASS). This change was adopted. It
+   saves 7 to 9 fJ, about an eighth of the gap to 0.2 pJ.
 
 Comparator noise above 0.5 mV
    The noise estimate integrates the replica pair's noise up to 1/(2 Tint). At typical Tint is
