@@ -160,8 +160,9 @@ Xnmid vmid vmid vmsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 Xnmidbias vmsrc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Capacitor bank
-* 4.2 fF: with about 17 fF of device parasitics and the 4.8 fF wire load, 1.2 units at codes 7 to 11, which keeps code 7 on its full swing at slow_cold
-Xcbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+* 4.8 fF: with about 17 fF of device parasitics and the 4.8 fF wire load, 1.2 units at codes 7 to 11, which keeps code 7 on its full swing at slow_cold
+* W 1.4 in place of 1.3 brings the code 7 ratio at ss, -40 C and vout 1.40 V from 2.207 to 2.145 for 3% of code 11 (ratios crossing)
+Xcbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv0 cn0 c0 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)

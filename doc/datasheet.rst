@@ -211,13 +211,13 @@ Not met
 The rows and items below are open in signoff/pending, each with its best figure and the
 attempts made on it (design notes).
 
-- One of 20 mismatch samples runs code 11 at 2.88 MHz against 3 MHz (code11_frequency). Three
+- One of 20 mismatch samples runs code 11 at 2.81 MHz against 3 MHz (code11_frequency). Three
   attempts on the oscillator's mirrors traded it against the adjacent-code ratios.
 - The converter's benches simulate the schematic comparator and oscillator. With the extracted
   core, the trigger chattered at codes 5 to 7 at fast_hot and the 1 µA runs there counted fires
   in the clock's low half (core_in_converter).
-- At ss, −40 °C the code 7 ratio is 2.207 at vout 1.40 V, and codes 1 to 4 give no ratio within
-  the bench's window at 1.15 V (crossings, outside CI).
+- At ss, −40 °C and vout 1.15 V the oscillator runs at every code, but code 0 settles into a
+  small-swing mode at about 51 kHz, faster than code 1 (crossings, outside CI).
 - The comparator's input noise, an estimate from ``.noise`` since ngspice has no periodic noise
   analysis, is 0.87 mV rms at typical (0.70 and 1.08 mV at slow_cold and fast_hot) against the
   plan's 0.5 mV, and the comparator takes 0.25 to 0.28 pJ a decision against 0.2 pJ.

@@ -245,6 +245,27 @@ Code 11 spread over mismatch
    trigger's starve devices need their own fix (for example L 2 devices fed from a separate long
    diode) before it can be adopted.
 
+Code 7 ratio at 1.40 V
+   At ss, −40 °C with res and cap high and vout 1.40 V, code 7 ran at 2.207 times code 6
+   (``signoff sim crossings/crossings.toml ratios --corner ss_cold_1v40``, schematic,
+   2026-12-23). Code 7 has only the base capacitor and the parasitics on the ramp, and the high
+   MIM corner weights bit 0 more heavily against them. One attempt was made, and it was adopted.
+   The base capacitor Xcbase is W 1.4, L 1.4 (4.8 fF) in place of W 1.3 (4.2 fF). In the same
+   crossing W 1.5 gave 2.071 with code 11 at 3.99 MHz, and W 1.4 gave 2.145 with code 11 at
+   4.10 MHz (4.22 MHz before), so W 1.4 was kept for its smaller loss at code 11. At ff 85 °C and
+   1.40 V the ratios are 1.761 to 2.120 and code 11 runs at 3.94 MHz.
+
+   The oscillator bench gives code 11 at 4.05, 4.20 and 3.71 MHz at typical, slow_cold and
+   fast_hot (4.15, 4.31 and 3.79 MHz before), ratios 1.749 to 2.143, no runts, and 14.4, 13.7
+   and 20.7 nA at code 0 (14.7, 14.4 and 20.0 nA before). Over 20 samples at typical the ratios
+   stay within 1.682 to 2.194, and sample 16 is still the only one under 3 MHz, at 2.81 MHz
+   against 2.88 MHz (``signoff sim signoff/ilmcap.toml ratios --samples 20``). The zero-load
+   input current is 41.58 nA at typical (quiescent bench, 41.59 nA in the sign-off run).
+   The converter bench at typical regulates at 1.5019 V with a code span of 2 and no fire in the
+   clock's low half, and the drawn core passes DRC, LVS and core_decided after ``make layout``
+   (``signoff run signoff/core.toml``, verdict PASS). At ff 85 °C with res and cap high, the
+   crossing nearest 3 MHz, code 11 runs at 3.37 MHz (3.47 MHz before) with ratios 1.824 to 2.178.
+
 Comparator and divider
 ----------------------
 
@@ -653,9 +674,23 @@ The table's oscillator columns predate the wider ramp (W 2.75). The ratios bench
 at every crossing corner after it (``signoff sim crossings/crossings.toml ratios``, schematic,
 2026-12-23), and the offset and divider columns were not rerun. Code 11 now runs at 3.47 MHz at
 ff 85 °C with res and cap high, which closes that crossing, and at 3.63 to 4.67 MHz at the other
-corners down to 1.40 V. Two crossings now miss. At ss −40 °C and vout 1.40 V the code 7 ratio is
-2.207 against 2.2. At ss −40 °C and vout 1.15 V codes 1 to 4 give no five falling edges within
-the bench's window, so the run prints no ratios there, while code 11 runs at 3.68 MHz.
+corners down to 1.40 V. Two crossings then missed. At ss −40 °C and vout 1.40 V the code 7 ratio
+was 2.207 against 2.2, which the wider base capacitor brings to 2.145 (Oscillator, Code 7 ratio
+at 1.40 V). At ss −40 °C and vout 1.15 V codes 1 to 4 gave no five falling edges within the
+bench's window, so the run printed no ratios there, while code 11 ran at 3.68 MHz.
+
+At that brown-out crossing the oscillator still runs at every code. A 2 ms scratch run of each of
+codes 0 to 5 (the crossing's deck with a fixed 40 ns step, before the base capacitor change) put
+codes 1 to 4 at 10.7, 13.8, 21.8 and 36.4 kHz with the ramp swinging at least 0.31 V, and code 5
+at 70.3 kHz. Code 0, however, settles into a small-swing mode at 51 kHz, with the ramp between
+0.49 and 0.59 V, so it runs faster than codes 1 to 4. The window that the ratios bench derives
+from code 0 is then far too short for code 1. The crossing therefore sets the window parameter to
+50 at ss −40 °C and 1.15 V (CI's benches keep 7), and the crossing prints every ratio. The ratios
+are 1.288 to 2.022 from code 2 up and code 11 runs at 3.59 MHz, but the code 1 ratio is 0.207,
+because of code 0's mode (``signoff sim crossings/crossings.toml ratios --corner ss_cold_1v15``,
+schematic, 2026-12-23). The architecture asks only that the controller keeps working at
+brown-out, and the clock does not stop at any code there. The crossing stays open, as the
+frequency is not monotonic between codes 0 and 1.
 
 The switches, drivers and slow_ramp benches passed at ss −40 °C and ff 85 °C with vin 2.7 V, at
 ss −40 °C with res and cap low and at ff 85 °C, 3.3 V with res and cap high, with no overlap, the

@@ -99,7 +99,7 @@ BIT_ROWS = ["0 1 1 2 2 2 2 3 3 3 3 3 3 3 3 -", "4", "5", "5", "6", "6", "6", "6"
 BIT_COLUMNS = 16
 DECOUPLING = {"inp": 22.25, "ibias": 22.5}
 SMALL = {"held": 5.0, "heldn": 5.0}
-BASE = ("ramp", 1.3)
+BASE = ("ramp", 1.4)
 SEAM = "ramp"
 CAP_GAP = 1.4
 
