@@ -681,15 +681,17 @@ bench's window, so the run printed no ratios there, while code 11 ran at 3.68 MH
 
 At that brown-out crossing the oscillator still runs at every code. A 2 ms scratch run of each of
 codes 0 to 5 (the crossing's deck with a fixed 40 ns step, before the base capacitor change) put
-codes 1 to 4 at 10.7, 13.8, 21.8 and 36.4 kHz with the ramp swinging at least 0.31 V, and code 5
-at 70.3 kHz. Code 0, however, settles into a small-swing mode at 51 kHz, with the ramp between
-0.49 and 0.59 V, so it runs faster than codes 1 to 4. The window that the ratios bench derives
-from code 0 is then far too short for code 1. The crossing therefore sets the window parameter to
-50 at ss −40 °C and 1.15 V (CI's benches keep 7), and the crossing prints every ratio. The ratios
-are 1.288 to 2.022 from code 2 up and code 11 runs at 3.59 MHz, but the code 1 ratio is 0.207,
-because of code 0's mode (``signoff sim crossings/crossings.toml ratios --corner ss_cold_1v15``,
-schematic, 2026-12-23). The architecture asks only that the controller keeps working at
-brown-out, and the clock does not stop at any code there. The crossing stays open, as the
+codes 1 to 4 at 10.7, 13.8, 21.8 and 36.4 kHz with the ramp swinging at least 0.31 V, and code 5 at
+70.3 kHz. Code 0, however, settles into a small-swing mode at 51 kHz, with the ramp between 0.49 and
+0.59 V, so it runs faster than codes 1 to 4. A scratch run that steps the selects from code 1 to
+code 0 after 600 µs, with the base capacitor at W 1.4, ends in the same mode (51.7 kHz, ramp 0.49 to
+0.59 V), so it is not an artefact of the ramp's initial condition. The window that the ratios bench
+derives from code 0 is then far too short for code 1. The crossing therefore sets the window
+parameter to 50 at ss −40 °C and 1.15 V (CI's benches keep 7), and the crossing prints every ratio.
+The ratios are 1.288 to 2.022 from code 2 up and code 11 runs at 3.59 MHz, but the code 1 ratio is
+0.207, because of code 0's mode (``signoff sim crossings/crossings.toml ratios --corner
+ss_cold_1v15``, schematic, 2026-12-23). The architecture asks only that the controller keeps working
+at brown-out, and the clock does not stop at any code there. The crossing stays open, as the
 frequency is not monotonic between codes 0 and 1.
 
 The switches, drivers and slow_ramp benches passed at ss −40 °C and ff 85 °C with vin 2.7 V, at
