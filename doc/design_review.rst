@@ -237,7 +237,9 @@ says so and stands in signoff/pending.
      - Serious
      - Extra bias while not ready, and a separate brown-out sense.
      - startup, slow_ramp_ready
-     - Fixed. Brown-out trips at 1.069 V at fast_hot, under the 1.15 V aim (open).
+     - Fixed. Brown-out trips at 1.156 V or more at every corner since its fall stack went to
+       W 2 L 1, and the headroom sense, which had followed vin − vout, now trips near 1.75·vout
+       with a margin of at least 0.044 V (switches bench, 2026-12-23).
    * - D6
      - Short pulses on ``fire`` in the clock's low half at 1 µA.
      - Serious
@@ -322,3 +324,11 @@ says so and stands in signoff/pending.
      - every whole-converter row, once the core is back in them
      - Open: the whole-converter benches simulate the schematic blocks; a rerouted clock and a
        stiffer trigger are needed (signoff/pending, core_in_converter).
+   * - D17
+     - The headroom sense tripped on vin − vout, so with vout at 1.6 V ``ready`` rose up to
+       0.11 V of vin early at slow_cold.
+     - Serious
+     - The sense devices are small enough that XDnb sets the current, a capacitive divider holds
+       the tap at two thirds of vin through a ramp, and the mirror input is four units.
+     - ready_vin_margin figures of the switches bench, slow_ramp_ready, startup
+     - Fixed: margins of 0.044 V or more at every corner (design notes).
