@@ -79,7 +79,7 @@ Operating conditions
 Performance
 -----------
 
-The figures come from the sign-off run of 2026-12-23 (``.ci/run`` on a clean clone, commit 4be9539) of ``signoff/ilmcap.toml`` and ``signoff/core.toml``. Transistor
+The figures come from the sign-off run of 2026-12-23 (``.ci/run`` on a clean clone, commit 170579f) of ``signoff/ilmcap.toml`` and ``signoff/core.toml``. Transistor
 figures are simulated on the schematic with junction areas and estimated wire loads, apart from
 the drawn core's own row, which is simulated on its extracted netlist. Model figures come from
 the Python model with parameters from block simulations of the same run. Each whole-converter
@@ -97,38 +97,38 @@ files (``make datasheet``).
      - Limit
    * - Output mean after trim, 20 µA, Vin 2.7 to 3.3 V
      - 1.498 to 1.506 V
-     - 1.501 to 1.502 V
+     - 1.501 to 1.504 V
      - 1.498 to 1.505 V
      - 1.46 to 1.54 V
    * - Output mean after trim, 1 µA, Vin 2.7 to 3.3 V
      - 1.501 to 1.505 V
-     - 1.503 V
+     - 1.503 to 1.505 V
      - 1.499 to 1.507 V
      - 1.46 to 1.54 V
    * - Ripple at 20 µA, Vin 2.7 to 3.3 V
-     - 22 to 43 mV
-     - 17 to 43 mV
+     - 22 to 42 mV
+     - 17 to 48 mV
      - 15 to 44 mV
      - at most 100 mV
    * - Efficiency at 20 µA, Vin 3.0 V
      - 69.2%
-     - 70.3%
+     - 70.0%
      - 64.9%
      - at least 55%
    * - Efficiency at 1 µA, Vin 3.0 V
      - 58.9%
-     - 66.4%
+     - 69.3%
      - 49.4%
      - at least 45% at typical
    * - Input current at zero load, bias included
-     - 41.6 nA
+     - 41.5 nA
      -
      -
      - at most 200 nA
    * - Output after a 10 µs or 100 µs Vin ramp, 75 kΩ
      - 1.501 V
      - 1.458 V
-     - 1.473 V
+     - 1.472 V
      - 1.40 to 1.60 V
    * - Lowest output, 1 to 20 µA step, floor 0 and floor 8
      - 1.066 V and 1.439 V
@@ -136,8 +136,8 @@ files (``make datasheet``).
      -
      - 1.35 V (stretch)
    * - Model against transistors, output at 20 µA
-     - 3.1 mV
-     - 1.9 mV
+     - 3.0 mV
+     - 1.6 mV
      - 2.7 mV
      - at most 10 mV
    * - Efficiency at 1 µA, Vin 3.0 V (model)

@@ -846,7 +846,7 @@ CPU time
 Every whole-converter bench runs Gear integration with ``chgtol=1e-16``. The table gives each
 bench's CPU per run (user and system time of its ngspice processes, which the command benches
 print as ``cpu_s``) in the sign-off run of 2026-12-23 (``.ci/run`` on a clean clone, commit
-4be9539), with up to eight runs at once on eight cores, so a run alone takes somewhat less. The
+170579f), with up to eight runs at once on eight cores, so a run alone takes somewhat less. The
 deck benches print no CPU figure, and their times are single runs at one corner made while the
 blocks were worked on (2026-12-22), on the same machine. The flow and the sequencer bench were
 timed alone on one core (2026-12-23).
@@ -863,44 +863,44 @@ timed alone on one core (2026-12-23).
    * - converter (20 µA, 5 + 10 cycles)
      - 10 ns
      - 3 corners, and 2 more for the planted circuit faults
-     - 138 to 155 s
-     - 12 min
+     - 142 to 166 s
+     - 12.5 min
      - 2 min
    * - regulation (4 or 5 trim trials of 1 + 3 cycles, 20 µA 2 + 8, 1 µA 2 + 5)
      - 10 ns
      - 3 corners × 3 Vin
-     - 362 to 474 s
-     - 60 min
+     - 352 to 477 s
+     - 61 min
      - 8 min
    * - quiescent (zero load, 2 intervals after the first burst)
      - 50 ns
      - 1
-     - 209 s
-     - 3.5 min
+     - 222 s
+     - 3.7 min
      - 5 min
    * - startup (10 µs and 100 µs ramps, 6 + 3 cycles after hand-over)
      - 50 ns
      - 3
-     - 142 to 197 s
-     - 8 min
+     - 151 to 195 s
+     - 8.4 min
      - 6 min
    * - step (floor 0 and 8)
      - 10 ns
      - 1
-     - 345 s
-     - 5.7 min
+     - 316 s
+     - 5.3 min
      - 6 min
    * - model (block decks, then the converter at 20 µA)
      - 10 ns in the converter run
      - 3
-     - 190 to 226 s
-     - 10 min
+     - 169 to 192 s
+     - 9 min
      - 5 min
    * - trim_search (taps, trip point and stage decks, then the model)
      - per deck
      - 20 samples
-     - 15 to 21 s
-     - 5.7 min
+     - 15 to 19 s
+     - 5.3 min
      - 0.5 min
    * - switches, drivers, comparator, oscillator, divider, slow_ramp
      - per deck
@@ -927,8 +927,8 @@ timed alone on one core (2026-12-23).
      - 2 min
      - 3 min
 
-The sum is about 134 core-minutes. The operating system counted 136 user-minutes for the whole
-``.ci/run`` (23 minutes on 8 cores), against the plan's 180 with the model and logic. With the
+The sum is about 135 core-minutes. The operating system counted 132 user-minutes for the whole
+``.ci/run`` (22 minutes on 8 cores), against the plan's 180 with the model and logic. With the
 extracted core in the whole-converter benches the same run took 183 user-minutes (33 minutes on
 8 cores, with other runs on the machine), over the budget.
 
