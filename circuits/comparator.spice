@@ -127,7 +127,7 @@ Xaoip3 firen clkn aoitop vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145
 Xdrvn fire firen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * W 0.42: minimum, 2.8 kohm at fast_hot, 1196 ohm um (nfet_01v8 table, L 0.15), drives a driver input and a standard-cell input, about 8 fF, well inside 1 ns
 Xdrvp fire firen vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* L 0.18: off 0.79 nA/um at fast_hot with 79% of the drive of L 0.15 (pfet_01v8 sweep), the rising edge of fire ends the decision
+* W 0.84 L 0.18: twice Xdrvn for even edges; off 0.79 nA/um at fast_hot with 79% of the drive of L 0.15 (pfet_01v8 sweep), the rising edge of fire ends the decision
 
 * Wire loads
 * Each net carries 1 fF of local route plus 0.2 fF for each device terminal beyond its second (bodies not counted), and inp and inn (fb) carry none, as they hold 4 pF. The runs of clk and fire to the drivers and the sequencer are loaded in the drivers.

@@ -8,9 +8,10 @@ review of the first whole converter, which reran its decks, and W1 to W5 from th
 work orders that followed it. S1 and S2 come from a second reading of the plan, which ran no
 simulation either. Findings from D1 on were made here while the circuits were built.
 
-The result column names the run that shows it. "Sign-off run" means ``signoff run
-signoff/ilmcap.toml`` on the schematic (the drawn core is judged in ``signoff/core.toml``) made on
-2026-12-23, and the figures of its runs are read from their own logs. A row that is still open
+The result column names the run that shows it. "Sign-off run" means the run of ``.ci/run`` on
+a clean clone on 2026-12-23 at commit 170579f, which ran ``signoff run`` on both configurations,
+with the converter on the schematic (the drawn core is judged in ``signoff/core.toml``). The
+figures of its runs are read from their own logs. A row that is still open
 says so and stands in signoff/pending.
 
 .. list-table::
@@ -29,7 +30,7 @@ says so and stands in signoff/pending.
      - Serious
      - Cout is 800 pF (cap_mim_m3_1), ripple budgeted as 2·q_out/Cout = 83 mV.
      - ripple_20u at Vin 3.3 V, every corner (regulation bench)
-     - Met: at most 52.8 mV, fast_hot, 3.3 V (sign-off run).
+     - Met: at most 47.8 mV, slow_cold, 3.3 V (sign-off run).
    * - R2
      - Adjacent oscillator codes 2.2 apart at 3.0 V, 20 µA make the loop hunt over codes 9 to 11.
      - Serious
@@ -37,7 +38,7 @@ says so and stands in signoff/pending.
        ratios held to 1.6 to 2.2.
      - loop_settles (converter bench), the oscillator's ratio rows at every corner and over 20
        mismatch samples, the sequencer rule test
-     - Met: 2 codes at every corner (sign-off run). Ratios 1.73 to 2.20 over 20 samples (ratios
+     - Met: 2 codes at every corner (sign-off run). Ratios 1.70 to 2.19 over 20 samples (ratios
        bench). The first cut's 3 codes came partly from D7.
    * - R3
      - Start-up hands over at vout 1.3 V while vin is still 1.55 to 1.8 V on a 100 µs ramp at
@@ -46,7 +47,7 @@ says so and stands in signoff/pending.
      - ``ready`` rises only when vout ≥ 1.3 V and vin ≥ 1.5·vout + 0.3 V, and falls below about
        1.15 V.
      - startup at every corner (10 µs and 100 µs ramps), slow_ramp_ready (10 ms ramps)
-     - Met: the output ends at 1.453 V or more after both ramps at every corner (sign-off run).
+     - Met: the output ends at 1.458 V or more after both ramps at every corner (sign-off run).
        Ready rises with vin at least 0.014 V above the condition on 10 ms ramps (slow_ramp bench).
    * - R4
      - Level-shifter latches are undefined while vout is dead, and at fast_hot a latch at vin/2
@@ -65,7 +66,7 @@ says so and stands in signoff/pending.
      - ``ready`` falls below about 1.15 V, which restarts the start-up path and resets the
        sequencer to code 11. A static ``floor`` bounds the lowest code.
      - load_step (stretch) at floor 0, with the figure at floor 8 beside it (step bench)
-     - Open (stretch): lowest output about 1.0 V at floor 0 and about 1.40 V at floor 8, typical
+     - Open (stretch): lowest output 1.066 V at floor 0 and 1.439 V at floor 8, typical
        (sign-off run), as the loop model foresaw. The first cut's 1.434 V rested on phantom fires.
    * - R6
      - A 1.8 V transmission gate at a 0.9 V tap is subthreshold at slow_cold, and the tap settles
@@ -81,7 +82,8 @@ says so and stands in signoff/pending.
      - Every run starts regulated at the code that its load needs and stops on its last counted
        cycle. Each bench has a CPU budget.
      - the CPU table in the design notes, and CI's own time
-     - Met: about 95 core-minutes for both configurations (design notes).
+     - Met: 132 user-minutes for both configurations with the model and logic, against 180
+       (sign-off run, design notes).
    * - R8
      - The deliverable current at slow_cold was overstated: 80 ns phase time constants leave
        24 to 27 µA at code 11.
@@ -89,15 +91,16 @@ says so and stands in signoff/pending.
      - Phase time constants at most 40 ns at slow_cold, Vin 2.7 V, and code 11 at 3 MHz or more.
      - phase1_time_constant, phase2_time_constant, oscillator_code11 at every corner, and vout_20u
        at slow_cold, 2.7 V
-     - Met on the schematic: tau1 28.7 ns, tau2 25.6 ns at slow_cold (switches bench). Code 11
-       misses 3 MHz in 4 of 20 mismatch samples and in the drawn core (open, signoff/pending).
+     - Met on the schematic: tau1 35.3 ns, tau2 25.6 ns at slow_cold (switches bench, sign-off
+       run). Code 11 misses 3 MHz in 1 of 20 mismatch samples (open, signoff/pending), and the
+       drawn core runs it at 3.13 MHz or more.
    * - R9
      - Coding the oscillator's range in current draws 320 nA of ramp current at code 5 and costs
        the 1 µA efficiency.
      - Minor
      - Capacitor bits for codes 0 to 7 at the 10 nA bias, mirror bits only for codes 8 to 11.
      - efficiency_1u and quiescent at typical
-     - Met: 61.7% at 1 µA and 36.6 nA at zero load, typical (sign-off run).
+     - Met: 58.9% at 1 µA and 41.5 nA at zero load, typical (sign-off run).
    * - V1
      - The comparator's hold latch flipped by itself within one long time step, so fires started
        in the clock's low half (149 against 24 real cycles in 250 µs at 1 µA).
@@ -116,14 +119,15 @@ says so and stands in signoff/pending.
      - Runs start settled, stop on their last counted cycle, and count few cycles. The sequencer
        selects its slowest clock in reset, so start-up ramps do not pay for idle edges.
      - the CPU table in the design notes and CI's time
-     - Met: about 95 core-minutes (design notes).
+     - Met: 132 user-minutes for the whole run with the model and logic, against 180 (design
+       notes).
    * - V3
      - efficiency_1u, vout_1u at slow_cold, 3.3 V and loop_settles were measured through phantom
        fires, and quiescent was never measured.
      - Serious
      - Measured again after V1 and D7.
      - efficiency_1u, vout_1u, loop_settles, quiescent
-     - Met: 61.7%, 1.491 to 1.506 V, 2 codes, 36.6 nA (sign-off run). No per-block current bench
+     - Met: 58.9%, 1.499 to 1.507 V, 2 codes, 41.5 nA (sign-off run). No per-block current bench
        was needed.
    * - V4
      - Only the bottom plates of C1 and C2 carried an estimated wire load.
@@ -147,7 +151,7 @@ says so and stands in signoff/pending.
        selector on S4's well holds it at vout through phase 2.
      - bottom_plate_dip and switch_junctions at every corner (drivers bench)
      - Met: the bottom plate goes at most 0.12 V below ground, and no junction is forward biased
-       by more than 0.18 V (sign-off run).
+       by more than 0.19 V (sign-off run).
    * - W1
      - At 2.9 s a simulated µs the listed runs came to about 215 core-minutes.
      - Serious
@@ -197,7 +201,7 @@ says so and stands in signoff/pending.
      - The clamp sets the output at about 1.4 V while not ready at every corner, a sink removes
        the headroom sense's current from vout, and ``ready`` rises at about 1.32 V (D11, D12).
      - slow_ramp_peak and slow_ramp_ready at every corner (slow_ramp bench)
-     - Met: peak 1.444 V or less with 1 µA and unloaded, ramps to 2.7 V and 3.3 V (sign-off run).
+     - Met: peak 1.451 V or less with 1 µA and unloaded, ramps to 2.7 V and 3.3 V (sign-off run).
    * - S2
      - At Vin 3.3 V the S2, S4 and S5 junctions can conduct each cycle, which ngspice counts as
        delivered charge.
@@ -205,7 +209,7 @@ says so and stands in signoff/pending.
      - S5 turns on first and is widened, S2 and S4 have body selectors, and S4's well is held
        through phase 2 (D11).
      - switch_junctions at every corner (drivers bench)
-     - Met: at most 0.18 V of forward bias (sign-off run).
+     - Met: at most 0.19 V of forward bias (sign-off run).
    * - D1
      - Whole-converter runs start from an ``.ic`` of vout with ``ready`` high, so the co-simulated
        sequencer was never reset and its selects read as zeros.
@@ -313,7 +317,7 @@ says so and stands in signoff/pending.
      - The model takes the lag of a clocked comparator and the late phase 2 charge into the mean
        (design notes, Model and trim search).
      - model_agreement, model_agreement_corners
-     - Fixed: within 2.8 mV at typical with the extracted core (model bench, 2026-12-23).
+     - Fixed: within 3.0 mV at typical (sign-off run).
    * - D16
      - The whole-converter figures rested on the schematic comparator and oscillator while the
        drawn core missed its own row.

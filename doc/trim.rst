@@ -4,8 +4,9 @@ Trim procedure
 ilmcap's output setpoint is trimmed by the 4-bit code on trim[3:0], which selects a tap of the
 feedback divider. A higher code gives a higher output. The step is 8.2 mV from code 0 to 1 and
 grows to 9.9 mV from code 14 to 15, so the 16 codes span about ±70 mV around the centre code 8.
-The trim takes out the setpoint's spread before trim, mostly the comparator's offset (6.2 mV σ
-over 20 mismatch samples, taps bench at typical in the sign-off run of 2026-12-23), and is fused
+The trim takes out the setpoint's spread before trim, mostly the comparator's offset (4.7 mV σ
+over 20 mismatch samples, trim_search bench at typical in the sign-off run of 2026-12-23,
+commit 170579f), and is fused
 once per device.
 
 You find the code with a binary search on the measured output. The search sets the bits from the

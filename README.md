@@ -185,7 +185,7 @@ signoff plants each fault in a copy of the project and reruns its row.
 
 | Fault | Configuration | What it does | Caught by |
 |---|---|---|---|
-| tests/faults/trim_bits_reversed.patch | ilmcap | reverses the trim bus at the divider, which puts the output at the centre code at 1.441 V (sign-off run, typical) | regulates_typical |
-| tests/faults/divider_upper_short.patch | ilmcap | draws the divider's upper string 600 µm short, which puts the output at the centre code at 1.406 V and the model's at 1.417 V (model bench on a patched copy, typical, 2026-12-23) | regulates_typical |
+| tests/faults/trim_bits_reversed.patch | ilmcap | reverses the trim bus at the divider, which puts the output at the centre code at 1.440 V (sign-off run, typical) | regulates_typical |
+| tests/faults/divider_upper_short.patch | ilmcap | draws the divider's upper string 600 µm short, which puts the output at the centre code at 1.407 V (sign-off run, typical) and the model's at 1.417 V (model bench on a patched copy, typical, 2026-12-23) | regulates_typical |
 | tests/faults/up_step_not_armed.patch | ilmcap | lets an up-step leave the next up-step at two fires, dropping the three-fire rule, which the sequencer bench counts as 26,106 failed checks (`make sequencer` on a patched copy, 2026-12-23) | sequencer_bench |
 | tests/faults/layout_supply_rail.patch | core | ties every source or drain on a supply to its row's rail, which puts Xndrop's drain on ground and Xpdrop's on vout | LVS |
