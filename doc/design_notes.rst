@@ -692,6 +692,15 @@ clock edges set the number of points.
 
 Every run of the check counted no fire in the clock's low half.
 
+For the benches as they now stand (schematic blocks, 10 ns at 1 µA and in the load step), the
+runs whose step changed were repeated at half the step, 5 ns, against the sign-off run's figures
+(commit 170579f, ``ILMCAP_STEP_SCALE=0.5 signoff sim`` of the regulation bench at Vin 3.0 V and of
+the step bench, 2026-12-23). At typical vout_20u moved 1.50046 to 1.50040 V, vout_1u 1.50482 to
+1.50480 V, efficiency 69.22 to 69.04% at 20 µA and 58.94 to 58.74% at 1 µA. At slow_cold vout_20u
+moved 1.50128 to 1.50119 V, vout_1u 1.50522 to 1.50520 V, efficiency 70.03 to 69.85% and 69.25 to
+69.08%. The load step's low points moved 1.06565 to 1.0652 V (floor 0) and 1.43875 to 1.4392 V
+(floor 8). Every figure holds, and no run counted a fire in the clock's low half.
+
 The check was run again on 2026-12-23 with the extracted core in every whole-converter bench,
 first at the steps above and then with 10 ns at 1 µA and in the load step. The converter,
 quiescent, startup and 20 µA figures held (at most 0.39 mV and 0.23 points). At 20 ns the 1 µA
