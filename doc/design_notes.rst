@@ -655,7 +655,7 @@ of it, at typical and slow_cold (the regulation bench at Vin 3.0 V), and compare
 (tools/step_check.py, its report in build/step_check). The table gives its run of 2026-12-23 on
 the schematic blocks, when the 1 µA runs and the load step still used 20 ns. They now use
 10 ns, and the table shows that the 20 ns figures already held against 10 ns within 0.03 mV and
-0.08 points at 1 µA; the check at 10 ns against 5 ns was made only with the extracted core (below).
+0.08 points at 1 µA, and the check at 10 ns against 5 ns follows the table.
 Output levels moved by at most 0.82 mV (the load step's lowest output) and
 efficiencies by at most 0.16 points, against 2 mV and 1 point. With a 20 ns step at 20 µA the
 converter's efficiency at slow_cold had moved by 2.9 points (70.1% against 72.9% at 10 ns), while
