@@ -53,6 +53,11 @@ BLOCKS = {
 # The oscillator's capacitor switches sit at the left end beside the base
 # capacitor, with the ramp devices and the trigger inputs right after them,
 # since each femtofarad on ramp or sch cost code 11 2 to 4% after extraction.
+# The trigger's starve devices come before the output inverters, so that
+# clk leaves from the row's end and its track never runs beside st, sb or
+# their boost nodes: 0.6 fF from clk into st and sb made the trigger and its
+# three inverters ring at about 10 ns while the ramp crossed a threshold at
+# codes 5 to 7 at fast_hot.
 COMPARATOR_AXIS = 76
 ROWS = [
     ("n", ["dummy Xnbit3 Xnbit2 Xnbit3 Xnbias Xnbit1 Xnbit0 Xnbias Xnbit3 Xnbit2 Xnbit3 dummy"]),
@@ -71,10 +76,10 @@ ROWS = [
            " dummy",
            "@mirror Xinvbp Xresetdb Xresetob Xlatchpb ~Xlatchpa ~Xresetoa ~Xresetda ~Xinvap"]),
     ("n", ["Xncon6 ~Xncon5 Xncon4 ~Xncon0 Xncon1 ~Xncon2 Xncon3 ~Xnramp ~Xndir | Xnin1 Xnin2 Xnfb"
-           " Xninv1 Xndrop Xninv2 Xninv4 Xnbot Xnboost Xnbotboost",
+           " Xninv1 Xndrop Xnbot Xnboost Xnbotboost Xninv2 Xninv4",
            "@mirror Xinvbn Xtail Xlatchnb ~Xlatchna ~Xtail ~Xinvan"], "flipped"),
     ("p", ["Xpcon6 ~Xpcon5 Xpcon4 ~Xpcon0 Xpcon1 ~Xpcon2 Xpcon3 ~Xpramp ~Xpdir | Xpin1 Xpin2 Xpfb"
-           " Xpinv1 Xpdrop Xpinv2 Xpinv4 Xptop Xpboost Xptopboost"]),
+           " Xpinv1 Xpdrop Xptop Xpboost Xptopboost Xpinv2 Xpinv4"]),
 ]
 
 # Mirrored routing
@@ -114,12 +119,13 @@ CAP_GAP = 1.4
 # guarded net keeps the tracks beside it empty over its length, because
 # neighbouring metal 3 tracks couple about 0.1 fF/um. The comparator's tail
 # comes first, so that in the pair's row it lies between the pair's drains
-# and the logic's tracks in the row below.
+# and the logic's tracks in the row below. The trigger's starved sources are
+# guarded too, since a few nanoamperes hold them.
 PIN_OFFSET = 0.56
 PRIORITY = ["tail", "dinn", "dinp", "outb", "outa", "clkb", "decb", "deca", ("outb", "cross"),
             ("outa", "cross"), "inp", "inn", "sch", "st", "sb", "a", "x", "y", "ctop0", "ctop1", "ctop2",
             "ctop3"]
-GUARDED = {"inp", "inn", "sch", "a"}
+GUARDED = {"inp", "inn", "sch", "a", "st", "sb", "stboost", "sbboost"}
 TRACK_PITCH = 0.63
 SPINE_PITCH = 1.0
 LINE_PITCH = 1.0
