@@ -8,8 +8,7 @@ xdrivers vin vout vss clk fire ready_hv g1 g2 g3 g4 g5 g6 g7 drivers
 
 * regulation loop
 xdivider vout vss trim3 trim2 trim1 trim0 fb divider
-xcomparator vout vss clk vref fb fire comparator
-xoscillator vout vss ibias cap6 cap5 cap4 cap3 cap2 cap1 cap0 mirror3 mirror2 mirror1 mirror0 clk oscillator
+xcore vout vss ibias cap6 cap5 cap4 cap3 cap2 cap1 cap0 mirror3 mirror2 mirror1 mirror0 vref fb fire clk core
 
 * sequencer inputs
 asequencer_in [clk ready fire floor3 floor2 floor1 floor0]
@@ -39,6 +38,21 @@ xbuffer_mirror3 mirror3_l vss vss vout vout mirror3 sky130_fd_sc_hd__buf_2
 xbuffer_mirror2 mirror2_l vss vss vout vout mirror2 sky130_fd_sc_hd__buf_2
 xbuffer_mirror1 mirror1_l vss vss vout vout mirror1 sky130_fd_sc_hd__buf_2
 xbuffer_mirror0 mirror0_l vss vss vout vout mirror0 sky130_fd_sc_hd__buf_2
+
+* Select routes
+* Each select runs about 100 um from its buffer to the core at 0.1 fF/um. The core's
+* extraction holds its own part of each net.
+Cw_cap6 cap6 vss 10f
+Cw_cap5 cap5 vss 10f
+Cw_cap4 cap4 vss 10f
+Cw_cap3 cap3 vss 10f
+Cw_cap2 cap2 vss 10f
+Cw_cap1 cap1 vss 10f
+Cw_cap0 cap0 vss 10f
+Cw_mirror3 mirror3 vss 10f
+Cw_mirror2 mirror2 vss 10f
+Cw_mirror1 mirror1 vss 10f
+Cw_mirror0 mirror0 vss 10f
 
 * Bring the code out at 1 V a bit for benches only. Nothing in the macro reads it.
 acode_out [code3_d code2_d code1_d code0_d] [code3 code2 code1 code0] code_out

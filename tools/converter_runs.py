@@ -185,9 +185,19 @@ def run_ngspice(folder, name, text):
     return waves, seconds
 
 
-def ramp_start():
-    """Initial conditions that start the oscillator's ramp nets below the lower threshold."""
-    return " ".join(f"v(xdut.xoscillator.{net})={RAMP_START_V}" for net in RAMP_NETS)
+def ramp_start(netlist):
+    """Initial conditions for the oscillator's ramp nets, under the names that the netlist gives them.
+
+    Magic flattens the drawn core, so its nets read xoscillator_ramp; the schematic keeps the
+    oscillator as a subcircuit.
+    """
+    try:
+        with open(netlist) as stream:
+            extracted = "xoscillator_ramp" in stream.read()
+    except OSError as error:
+        raise RunError(f"cannot read the cell netlist {netlist}: {error}") from error
+    prefix = "xdut.xcore.xoscillator_" if extracted else "xdut.xcore.xoscillator."
+    return " ".join(f"v({prefix}{net})={RAMP_START_V}" for net in RAMP_NETS)
 
 
 def settings():
@@ -216,7 +226,7 @@ vbattery battery 0 {vin}
 iload vout 0 {load}
 
 * Start regulated, with the sequencer at its start code
-.ic v(vout)={TARGET_V} {ramp_start()}
+.ic v(vout)={TARGET_V} {ramp_start(netlist)}
 """ + transient(max_step, limit, cycles)
     waves, seconds = run_ngspice(folder, name, text)
     try:
@@ -241,7 +251,7 @@ def quiescent_run(name, vin, temp, intervals, max_step=50e-9, limit=2.6e-3, gap=
 vbattery battery 0 {vin}
 
 * Start regulated at the lowest code
-.ic v(vout)={TARGET_V} {ramp_start()}
+.ic v(vout)={TARGET_V} {ramp_start(netlist)}
 """ + transient(max_step, limit)
     waves, seconds = run_ngspice(folder, name, text)
     starts = cycle_starts(waves)
@@ -275,7 +285,7 @@ vbattery battery 0 {vin}
 iload vout 0 pwl(0 {light} {step_at:.5g} {light} {step_at + edge:.5g} {heavy})
 
 * Start regulated at the light load's code
-.ic v(vout)={TARGET_V} {ramp_start()}
+.ic v(vout)={TARGET_V} {ramp_start(netlist)}
 """ + transient(max_step, stop)
     waves, seconds = run_ngspice(folder, name, text)
     time = waves.time
