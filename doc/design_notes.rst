@@ -992,10 +992,38 @@ Extracted core chatters at fast_hot in the converter
    183 core-minutes, over the 180 of the budget, as the extracted core costs 25% more CPU in a
    20 µA run and about twice as much at light load.
 
-   The whole-converter benches therefore simulate the comparator and oscillator schematics with
-   their estimated wire loads again, and the drawn core is judged on its own configuration. A
-   fix needs the clock routed away from st and sb, or shielded, and a stiffer trigger at codes
-   5 to 7. It stands in signoff/pending (core_in_converter).
+   The whole-converter benches then simulated the comparator and oscillator schematics with
+   their estimated wire loads again, and core_in_converter stood in signoff/pending (attempt 1).
+
+   Cause. A scratch deck of the extracted core alone at fast_hot, on a fixed 1.5 V rail with the
+   converter's clock loads, reproduced the bursts: 30, 78 and 200 periods shorter than 500 ns in
+   120 µs at codes 5, 6 and 7, where the schematic blocks gave none at codes 6 and 7. Taking the
+   four extracted capacitors from clk to st, sb and their boost nodes out of that netlist (2.5 fF
+   in all) removed every burst at code 7, and 60 µs there took 14 s of CPU, where 120 µs with the
+   coupling had taken 106 s; taking out the 1.5 fF from ``a`` to st and sb changed nothing. clk is three inversions after sch, so its
+   coupling into the starved sources is negative feedback around the output chain. While the
+   ramp crosses a threshold sch moves by a few millivolts a nanosecond, and sch sat at 0.6 V
+   while the chain rang with a 10 ns period. ``a``, one inversion after sch, only slows sch and
+   does not ring.
+
+   Attempt 2 (not adopted): 10 and 20 fF from st and sb to ground in the same netlist gave more
+   short periods, 325 to 356 at code 7. Attempt 3 (not adopted): a fourth inverter in the output
+   chain puts clk in phase with sch, and no burst was left on the old layout at codes 5 to 7, but
+   code 11 fell from 3.89 to 2.97 MHz at typical in the core bench. The clock's kicks had been
+   pumping st above the rail at the upper turn, which speeds the next turn, and in phase with
+   sch they delay it instead.
+
+   Fix (attempt 4): in the trigger's rows the starve devices now come before the output
+   inverters, so that clk leaves from the row's end and its track never runs beside st, sb or
+   their boost nodes, and those four nets are guarded like sch and ``a``. Extraction gives no
+   capacitance from clk to any of them. The schematic did not change. The drawn core meets
+   core_decided at 3.32, 3.29 and 3.03 MHz at typical, slow_cold and fast_hot with every decision
+   right (``signoff run signoff/core.toml``, extracted, 2026-12-23), lower than the 3.90, 3.73 and
+   3.13 MHz that the coupling had bought. A new row on the core, core_clock_short, counts the
+   clock periods shorter than half the longest at codes 5 to 7 at each corner: 0 with this
+   layout, and 71 at fast_hot with the old one (``signoff sim signoff/core.toml core_clock
+   --corner fast_hot`` on a clone of commit ebbe0cf with the bench added, 2026-12-23). Every
+   whole-converter bench simulates the extracted core again.
 
 Model and trim search
 ---------------------

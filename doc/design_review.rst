@@ -279,8 +279,8 @@ says so and stands in signoff/pending.
        sit beside its capacitors, and the ramp and starve boost are wider (design notes).
      - core_decided (``signoff/core.toml``), and every whole-converter bench, which simulates the
        extracted core
-     - Fixed: code 11 at 3.13 MHz or more, every decision right (core configuration,
-       2026-12-23).
+     - Fixed: code 11 at 3.03 MHz or more, every decision right, after the clock was routed
+       away from the trigger (D18; core configuration, 2026-12-23).
    * - D11
      - S4's well floated 0.40 V below its source at slow_cold, 2.7 V in phase 2.
      - Serious
@@ -325,9 +325,9 @@ says so and stands in signoff/pending.
      - The core was redrawn with a mirrored latch (D10) and put into every whole-converter bench.
        At fast_hot its trigger then chattered at codes 5 to 7, kicked by the clock through the
        drawn wiring, and gave fires in the clock's low half at 1 µA (design notes).
-     - every whole-converter row, once the core is back in them
-     - Open: the whole-converter benches simulate the schematic blocks; a rerouted clock and a
-       stiffer trigger are needed (signoff/pending, core_in_converter).
+     - every whole-converter row
+     - Fixed: the clock was routed away from the trigger (D18), and every whole-converter bench
+       simulates the extracted core again.
    * - D17
      - The headroom sense tripped on vin − vout, so with vout at 1.6 V ``ready`` rose up to
        0.11 V of vin early at slow_cold.
@@ -336,3 +336,16 @@ says so and stands in signoff/pending.
        the tap at two thirds of vin through a ramp, and the mirror input is four units.
      - ready_vin_margin figures of the switches bench, slow_ramp_ready, startup
      - Fixed: margins of 0.044 V or more at every corner (design notes).
+   * - D18
+     - In the extracted core clk coupled 0.6 fF into each of the trigger's starved sources.
+       Three inversions after sch, it rang the output chain at about 10 ns while the ramp
+       crossed a threshold at codes 5 to 7, and at fast_hot the 1 µA runs counted fires in the
+       clock's low half.
+     - Serious
+     - The starve devices come before the output inverters in the trigger's rows, so that clk's
+       track never runs beside st, sb or their boost nodes, which are guarded. A fourth inverter
+       also stopped the bursts but cost code 11 a quarter, and capacitors on st and sb made
+       them worse (design notes).
+     - core_clock_short (``signoff/core.toml``), low_half_fires of every whole-converter bench
+     - Fixed: no short period at codes 5 to 7 at any corner, 71 at fast_hot on the old layout
+       (core configuration, 2026-12-23).

@@ -93,13 +93,13 @@ an array of 22 fF MIM units.
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | 0 errors |
 | LVS, Magic and netgen, against circuits/core.spice | match |
-| core_decided: code 11 frequency with right decisions at 1 mV, extracted | 3.90, 3.73 and 3.13 MHz at typical, slow_cold and fast_hot, every decision right |
+| core_decided: code 11 frequency with right decisions at 1 mV, extracted | 3.32, 3.29 and 3.03 MHz at typical, slow_cold and fast_hot, every decision right |
+| core_clock_short: clock periods under half the longest at codes 5 to 7, extracted | 0 at every corner |
 
-The whole-converter benches simulate the comparator and oscillator schematics with their
-estimated wire loads. With the extracted core in them, the oscillator's trigger chattered at
-codes 5 to 7 at fast_hot, kicked by the clock through the drawn wiring, and the 1 µA runs there
-counted fires in the clock's low half (design notes, Extracted core chatters at fast_hot in the
-converter). This stands in signoff/pending as core_in_converter.
+Every whole-converter bench simulates the extracted core. The clock leaves the oscillator's
+rows from their end, so that no clock wiring runs beside the trigger's starved sources: with
+0.6 fF from clk into them the trigger rang while the ramp crossed a threshold at codes 5 to 7
+(design notes, Extracted core chatters at fast_hot in the converter).
 
 | Area | µm² |
 |---|---|
