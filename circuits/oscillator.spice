@@ -94,13 +94,13 @@ Xnkdiode nk nk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 
 * Ramp current
 * minimum, about 26 kohm at Vsg 1.5 V between the L 0.15 and L 0.5 rows (pfet_01v8 typical summary), 4 mV at 160 nA
 Xpdir psrc a vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 2.75 L 2 lvt: five and a half units, 5 nA/um at codes 0 to 7 and 80 nA/um at code 11, Vsg 0.33 to 0.49 V (pfet_01v8_lvt typical table, L 2)
-* The drawn ramp carries 11 fF of wiring against the 4.8 fF estimate, which held the extracted core's code 11 at 2.66 MHz at fast_hot with four units; five and a half give 3.17 MHz with the boost below, while code 0 stays at 14.7 nA at typical, as the faster ramp spends less time in the trigger's crossover (core and oscillator benches)
-Xpramp ramp pk psrc vout sky130_fd_pr__pfet_01v8_lvt w=2.75 l=2 nf=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+* W 3 L 2 lvt: six units, 5 nA/um at codes 0 to 7 and 80 nA/um at code 11, Vsg 0.33 to 0.49 V (pfet_01v8_lvt typical table, L 2)
+* The drawn ramp carries 11 fF of wiring against the 4.8 fF estimate, which held the extracted core's code 11 at 2.66 MHz at fast_hot with four units, and five and a half gave 3.17 MHz with the boost below. The sixth unit makes up for the wider band of the low-Vt Xnfb.
+Xpramp ramp pk psrc vout sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * minimum, 2.3 kohm at Vgs 1.5 V (nfet_01v8 typical summary, L 0.15)
 Xndir nsrc a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 2.75 L 2: five and a half units, as Xpramp, 80 nA/um at code 11, Vgs 0.54 V (nfet_01v8 typical table, L 2)
-Xnramp ramp nk nsrc vss sky130_fd_pr__nfet_01v8 w=2.75 l=2 nf=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+* W 3 L 2: six units, as Xpramp, 80 nA/um at code 11, Vgs 0.54 V (nfet_01v8 typical table, L 2)
+Xnramp ramp nk nsrc vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Starved Schmitt trigger
 * W 1 L 2 lvt: two units, 5 nA at codes 0 to 7 and 80 nA at code 11 (pfet_01v8_lvt typical table, L 2)
@@ -132,10 +132,12 @@ Xpfb yd sch y vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.121
 Xnin1 x ramp sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt: Vth 0.53 V (nfet_01v8_lvt typical summary, L 0.15) switches at lower overdrive, so less overshoot at code 11
 Xnin2 sch ramp x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* diode drop, Vth 0.61 V (nfet_01v8 typical summary, L 0.15), lowers the upper threshold to about 1.15 V
-Xndrop vout vout xd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, hysteresis feedback, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
-Xnfb xd sch x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L 1: diode drop that lowers the upper threshold to about 1.15 V, and takes over part of the drop that Xnfb gave as a regular device
+Xndrop vout vout xd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lvt: Vth 0.63 V at slow_cold (nfet_01v8_lvt slow_cold summary, L 0.15)
+* Keep the feedback low-Vt. At vout 1.15 V and ss, -40 C a regular device
+* never turned on, and code 0 settled into a 51 kHz small swing.
+Xnfb xd sch x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Output chain
 * L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)

@@ -276,11 +276,14 @@ Code 11 spread over mismatch
    trigger's starve devices need their own fix (for example L 2 devices fed from a separate long
    diode) before it can be adopted.
 
+   The low-Vt hysteresis feedback and six-unit ramp of Code 0 small swing at 1.15 V, adopted for
+   that crossing, lift sample 16 to 3.01 MHz, so every sample meets 3 MHz, by a thin margin.
+
 Code 7 ratio at 1.40 V
    At ss, −40 °C with res and cap high and vout 1.40 V, code 7 ran at 2.207 times code 6
    (``signoff sim crossings/crossings.toml ratios --corner ss_cold_1v40``, schematic,
    2026-12-23). Code 7 has only the base capacitor and the parasitics on the ramp, and the high
-   MIM corner weights bit 0 more heavily against them. One attempt was made, and it is not adopted.
+   MIM corner weights bit 0 more heavily against them. The first attempt is not adopted.
    The base capacitor Xcbase is W 1.4, L 1.4 (4.8 fF) in place of W 1.3 (4.2 fF). In the same
    crossing W 1.5 gave 2.071 with code 11 at 3.99 MHz, and W 1.4 gave 2.145 with code 11 at
    4.10 MHz (4.22 MHz before), so W 1.4 was kept for its smaller loss at code 11. At ff 85 °C and
@@ -299,6 +302,78 @@ Code 7 ratio at 1.40 V
    The change is not adopted, because it moves a crossing outside CI at the cost of the lowest
    mismatch sample's code 11 (2.81 MHz) and leaves ratio_max 6 mV under its limit, and it came too
    late for a whole sign-off run in this session. The base capacitor stays at W 1.3.
+
+   Attempt 2 (adopted) is the low-Vt hysteresis feedback of Code 0 small swing at 1.15 V, which
+   was made for that crossing. It brings the code 7 ratio to 2.165 with code 11 at 3.97 MHz and
+   ratios 1.759 to 2.165 (``signoff sim crossings/crossings.toml ratios --corner ss_cold_1v40``,
+   schematic, 2026-12-23), so the crossing is met. The base capacitor stays at W 1.3.
+
+Code 0 small swing at 1.15 V
+   At ss, −40 °C with res and cap high and vout 1.15 V, code 0 ran at 51.8 kHz and code 1 at
+   11.0 kHz, so the code 1 ratio was 0.211 (``signoff sim crossings/crossings.toml ratios
+   --corner ss_cold_1v15``, schematic, 2026-12-23). Scratch runs of the crossing's deck at a fixed
+   code for 1.2 ms with a 40 ns step show the cause. At code 0 the ramp swings between 0.490 and
+   0.588 V, and the trigger's output sch only between 0.363 and 0.627 V, so neither feedback device
+   ever turns on. Xnfb, a regular device with its source at x (about 0.1 V), needs sch above about
+   0.85 V there, and Xpfb would need sch below ground. The trigger is then a plain inverter.
+
+   The small swing lies where the transmission gates of every capacitor bit are in weak inversion
+   (between about 0.45 and 0.62 V at that supply), and sch moves at only about 30 mV/µs, which
+   is about 0.15 nA from the input stacks on an estimated 5 fF. When the ramp current turns, the ramp steps by about
+   60 mV within 2 µs through the gates' resistance and then creeps at about 6 mV/µs, as the bank
+   follows. The step takes the overdrive away before sch reaches the feedback's onset. At code 1
+   the bank is half as large and the ramp creeps twice as fast, which is probably why sch swings
+   there from 0 to 0.985 V, with thresholds of 0.451 and 0.739 V. The hold level vmid (0.531 V) sits in the middle of the
+   small swing, but it plays no part at code 0, where no bit is idle and every hold device is off.
+
+   Candidates were first tried at code 0 and 1.15 V and in the oscillator bench's code loop at
+   fast_hot, in scratch runs. Xpin1 as a low-Vt device gave a full swing (ramp 0.60 to 0.88 V),
+   but code 11 fell from 3.79 to 3.67 MHz at fast_hot, the code 10 ratio rose to 2.202 and code 0
+   drew 22.3 nA against 20.0 nA. Xnfb as a low-Vt device gave a full swing at 7.4 kHz, with the
+   ratios kept but every code about 7% slower (code 11 at 3.50 MHz at fast_hot), because a regular
+   Xnfb with sch at vout had dropped about a threshold below xd, and a low-Vt one lets x rise to
+   xd, which widens the band. At L 0.5 it gave 3.48 MHz. A longer Xndrop takes that drop back
+   (3.65, 3.70 and 3.82 MHz with L 0.5, 1 and 2 at fast_hot, with the code 10 ratio at 2.163 for
+   L 2), but with L 2 code 11 still fell from 4.31 to 4.01 MHz at slow_cold.
+
+   Attempt 1 (adopted): Xnfb is low-Vt (W 0.42, L 0.15), Xndrop is L 1, and the ramp devices
+   Xpramp and Xnramp are W 3 (six units) in place of W 2.75, to make up for the wider band. In
+   the scratch run code 0 swings fully at 1.15 V, with the ramp between 0.468 and 0.698 V, at
+   8.5 kHz. The crossing gives a code 1 ratio of 1.068, so the frequency is monotonic, with ratios
+   1.068 to 2.016 and code 11 at 3.47 MHz (3.68 MHz before), and the crossing is met.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Oscillator bench
+        - typical
+        - slow_cold
+        - fast_hot
+      * - Code 11 (MHz)
+        - 4.12 (4.15)
+        - 4.08 (4.31)
+        - 3.83 (3.79)
+      * - Adjacent ratios
+        - 1.754 to 2.105
+        - 1.766 to 2.130
+        - 1.745 to 2.151
+      * - Code 0 (nA)
+        - 15.1 (14.7)
+        - 14.2 (14.2)
+        - 20.8 (20.0)
+
+   The table gives ``signoff sim signoff/ilmcap.toml oscillator`` at each corner (schematic,
+   2026-12-23), with the figures before the change in parentheses. No runt was counted. Over 20
+   samples at typical the ratios stay within 1.725 to 2.196 (1.699 to 2.188 in the sign-off run)
+   and code 11 runs at 3.01 to 5.31 MHz, so sample 16 now meets 3 MHz, by 14 kHz
+   (``signoff sim signoff/ilmcap.toml ratios --samples 20``, schematic). The zero-load input
+   current is 50.07 nA at typical against 50.84 nA before (quiescent bench, extracted core).
+   After ``make layout`` the drawn core passes DRC and LVS, core_decided gives 3.30, 3.13 and 3.07 MHz at typical,
+   slow_cold and fast_hot (3.32, 3.29 and 3.03 MHz before), and no clock period at codes 5 to 7
+   is short (``signoff run signoff/core.toml``, verdict PASS). The converter bench at typical
+   regulates at 1.5062 V with a code span of 1 and no fire in the clock's low half (extracted
+   core). The other six crossing corners give code 11 at 3.50 to 4.43 MHz and ratios 1.673 to
+   2.162, with 3.50 MHz at ff 85 °C with res and cap high (3.47 MHz before).
 
 Comparator and divider
 ----------------------
@@ -809,8 +884,15 @@ parameter to 50 at ss −40 °C and 1.15 V (CI's benches keep 7), and the crossi
 The ratios are 1.288 to 2.022 from code 2 up and code 11 runs at 3.59 MHz, but the code 1 ratio is
 0.207, because of code 0's mode (``signoff sim crossings/crossings.toml ratios --corner
 ss_cold_1v15``, schematic, 2026-12-23). The architecture asks only that the controller keeps working
-at brown-out, and the clock does not stop at any code there. The crossing stays open, as the
-frequency is not monotonic between codes 0 and 1.
+at brown-out, and the clock does not stop at any code there. The crossing stayed open, as the
+frequency was not monotonic between codes 0 and 1.
+
+The low-Vt hysteresis feedback (Oscillator, Code 0 small swing at 1.15 V) gives code 0 a full
+swing at 1.15 V, and both crossings are now met. At ss −40 °C and 1.15 V the ratios are 1.068 to
+2.016 and code 11 runs at 3.47 MHz, and at ss −40 °C and 1.40 V they are 1.759 to 2.165 with code
+11 at 3.97 MHz (``signoff sim crossings/crossings.toml ratios``, schematic, 2026-12-23). The
+ratios bench at the other six corners gives code 11 at 3.50 to 4.43 MHz and ratios 1.673 to 2.162,
+and the offset and divider columns were not rerun.
 
 The switches, drivers and slow_ramp benches passed at ss −40 °C and ff 85 °C with vin 2.7 V, at
 ss −40 °C with res and cap low and at ff 85 °C, 3.3 V with res and cap high, with no overlap, the
