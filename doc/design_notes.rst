@@ -339,7 +339,8 @@ Code 0 small swing at 1.15 V
    Attempt 1 (adopted): Xnfb is low-Vt (W 0.42, L 0.15), Xndrop is L 1, and the ramp devices
    Xpramp and Xnramp are W 3 (six units) in place of W 2.75, to make up for the wider band. In
    the scratch run code 0 swings fully at 1.15 V, with the ramp between 0.468 and 0.698 V, at
-   8.5 kHz. The crossing gives a code 1 ratio of 1.068, so the frequency is monotonic, with ratios
+   8.5 kHz, and a step of the selects from code 1 to code 0 after 600 µs ends in the same swing
+   (8.55 kHz, ramp 0.468 to 0.697 V). The crossing gives a code 1 ratio of 1.068, so the frequency is monotonic, with ratios
    1.068 to 2.016 and code 11 at 3.47 MHz (3.68 MHz before), and the crossing is met.
 
    .. list-table::
