@@ -395,6 +395,54 @@ Comparator noise above 0.5 mV
    (cancel devices of W 1.0 and 1.4) gave 0.74 mV at typical with 1.9 to 2.4 mV of kickback and no
    energy saved, because the longer tail loads clkb as much as it saves in the pair's channel.
 
+   Attempts 2 and 3 raised the pair's gm/ID instead, with a tail that limits the pair's current so
+   that the common source sits higher and the pair integrates nearer weak inversion. The drawn
+   core splits the tail into two units, each at least the minimum width of 0.42, so the tail
+   can't be narrower than W 0.84 and is weakened by its length. The starved pair holds less
+   channel charge while it integrates than in triode after the decision, and no size of the
+   cancel devices matches both. A slower cancel clock PMOS of W 0.42 empties the cancel channels
+   across the integration rather than ahead of it.
+
+   Attempt 2 took the pair to W 4 L 1, the same gate area at half the length, with a W 0.84 L 1
+   tail. In the replica at typical the pair's gm/ID rose from 6.1 to 12.5. The cancel devices went
+   to W 1.9 L 2, the cancel clock PMOS to W 0.42 L 0.4 and its NMOS to L 0.3.
+
+   ===========  ===========  ===========  ==========  ===========  ==========
+   Corner       Noise        Tint         Energy      Kickback     Decision
+   ===========  ===========  ===========  ==========  ===========  ==========
+   typical      0.52 mV      1.00 ns      0.279 pJ    0.81 mV      4.92 ns
+   fast_hot     0.63 mV      0.97 ns      0.298 pJ    1.03 mV      4.32 ns
+   slow_cold    0.43 mV      1.02 ns      0.265 pJ    0.80 mV      5.61 ns
+   ===========  ===========  ===========  ==========  ===========  ==========
+
+   Attempt 3 kept the W 2 L 2 pair and took the tail to W 0.84 L 0.5, with cancel devices of W 1.9
+   L 2 and a cancel clock PMOS of W 0.42 L 0.25. The replica's gm/ID rose only to 7.1.
+
+   ===========  ===========  ===========  ==========  ===========  ==========
+   Corner       Noise        Tint         Energy      Kickback     Decision
+   ===========  ===========  ===========  ==========  ===========  ==========
+   typical      0.79 mV      0.96 ns      0.262 pJ    0.86 mV      6.13 ns
+   fast_hot     0.95 mV      0.88 ns      0.284 pJ    1.18 mV      4.84 ns
+   slow_cold    0.63 mV      1.01 ns      0.245 pJ    0.75 mV      7.93 ns
+   ===========  ===========  ===========  ==========  ===========  ==========
+
+   These figures come from the comparator bench on the schematic (2026-12-23). Neither change was
+   adopted, so the offset, model, converter and drawn-core checks were not run for them. Attempt 2
+   comes closest to 0.5 mV, but it costs 21 fJ a decision at typical and 26 fJ at slow_cold, 7 to
+   11% more at the three corners. A scratch copy of the bench with a sense source in each PMOS
+   supply branch put about 7 fC of the 14 fC added at typical in the wider pair's drain and source
+   junctions, 6 fC in the longer tail's gate on clkb and 2 fC in the cancel clock. Attempt 3 costs
+   2 to 3% more energy for 9 to 12% less noise, and its kickback at fast_hot is 1.18 mV on the rise
+   during integration and 1.03 mV on the dip at reset, so resizing the cancel devices can't bring
+   both under 1 mV. A scratch run with the W 4 L 1 pair and a W 0.42 L 0.5 tail, which the drawn
+   core can't hold, gave 0.53 mV and 0.273 pJ at typical.
+
+   The bench's ``noise`` analysis runs at 20 points a decade from 1 kHz and stops at the last point
+   at or below 1/(2 Tint), so the estimate leaves out up to 11% of the band and reads up to 6% low.
+   At typical the printed 0.87 mV is integrated up to 708 MHz of the 779 MHz band, and the whole
+   band gives about 0.90 mV (scratch runs of the replica at 708 and 794 MHz, interpolated). The model
+   bench's noise deck uses the same grid.
+
 Reference input jumped by 100 mV
    Behind 100 kΩ, inp had only gate capacitance, so the cancel edge kicked it freely. A 4 pF MIM
    capacitor on inp inside the comparator holds it.
