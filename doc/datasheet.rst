@@ -79,9 +79,9 @@ Operating conditions
 Performance
 -----------
 
-The figures come from the sign-off run of 2026-12-23 (``.ci/run`` on a clean clone, commit 170579f) of ``signoff/ilmcap.toml`` and ``signoff/core.toml``. Transistor
-figures are simulated on the schematic with junction areas and estimated wire loads, apart from
-the drawn core's own row, which is simulated on its extracted netlist. Model figures come from
+The figures come from the sign-off run of 2026-12-23 (``.ci/run`` on a clean clone, commit 4643951) of ``signoff/ilmcap.toml`` and ``signoff/core.toml``. Transistor
+figures are simulated with the comparator and oscillator drawn and extracted as one core, and the
+other blocks on their schematics with junction areas and estimated wire loads. Model figures come from
 the Python model with parameters from block simulations of the same run. Each whole-converter
 run counts only with no fire in the clock's low half. The tables under Results are generated
 by tools/datasheet_tables.py and the plots drawn by tools/datasheet_plots.py from that run's
@@ -96,52 +96,52 @@ files (``make datasheet``).
      - fast_hot
      - Limit
    * - Output mean after trim, 20 µA, Vin 2.7 to 3.3 V
-     - 1.498 to 1.506 V
-     - 1.501 to 1.504 V
-     - 1.498 to 1.505 V
+     - 1.501 to 1.505 V
+     - 1.499 to 1.501 V
+     - 1.497 to 1.500 V
      - 1.46 to 1.54 V
    * - Output mean after trim, 1 µA, Vin 2.7 to 3.3 V
-     - 1.501 to 1.505 V
-     - 1.503 to 1.505 V
-     - 1.499 to 1.507 V
+     - 1.479 to 1.503 V
+     - 1.500 to 1.503 V
+     - 1.498 to 1.500 V
      - 1.46 to 1.54 V
    * - Ripple at 20 µA, Vin 2.7 to 3.3 V
-     - 22 to 42 mV
-     - 17 to 48 mV
-     - 15 to 44 mV
+     - 18 to 46 mV
+     - 21 to 43 mV
+     - 18 to 55 mV
      - at most 100 mV
    * - Efficiency at 20 µA, Vin 3.0 V
-     - 69.2%
-     - 70.0%
-     - 64.9%
+     - 62.9%
+     - 66.5%
+     - 68.6%
      - at least 55%
    * - Efficiency at 1 µA, Vin 3.0 V
-     - 58.9%
-     - 69.3%
-     - 49.4%
+     - 64.0%
+     - 62.9%
+     - 38.4%
      - at least 45% at typical
    * - Input current at zero load, bias included
-     - 41.5 nA
+     - 50.1 nA
      -
      -
      - at most 200 nA
    * - Output after a 10 µs or 100 µs Vin ramp, 75 kΩ
-     - 1.501 V
-     - 1.458 V
-     - 1.472 V
+     - 1.500 V
+     - 1.456 V
+     - 1.447 V
      - 1.40 to 1.60 V
    * - Lowest output, 1 to 20 µA step, floor 0 and floor 8
-     - 1.066 V and 1.439 V
+     - 0.990 V and 1.440 V
      -
      -
      - 1.35 V (stretch)
    * - Model against transistors, output at 20 µA
-     - 3.0 mV
      - 1.6 mV
-     - 2.7 mV
+     - 2.3 mV
+     - 2.9 mV
      - at most 10 mV
    * - Efficiency at 1 µA, Vin 3.0 V (model)
-     - 64.9%
+     - 64.6%
      -
      -
      - at least 60% (stretch)
@@ -156,7 +156,7 @@ Efficiency and output against load
 
 Ripple
    The output rises by a jump of q_out/Cout at each fire and droops between edges. At 20 µA the
-   loop settles on two adjacent codes from 9 to 11.
+   loop settles on one code or two adjacent codes from 9 to 11.
 
    .. image:: plots/ripple.png
 
@@ -211,16 +211,8 @@ Not met
 The rows and items below are open in signoff/pending, each with its best figure and the
 attempts made on it (design notes).
 
-- One of 20 mismatch samples runs code 11 at 2.88 MHz against 3 MHz (code11_frequency). Three
-  attempts on the oscillator's mirrors traded it against the adjacent-code ratios.
-- The converter's benches simulate the schematic comparator and oscillator. With the extracted
-  core, the trigger chattered at codes 5 to 7 at fast_hot and the 1 µA runs there counted fires
-  in the clock's low half (core_in_converter).
-- At ss, −40 °C the code 7 ratio is 2.207 at vout 1.40 V. At 1.15 V the oscillator runs at every
-  code, but code 0 settles into a small-swing mode at about 51 kHz, faster than code 1
-  (crossings, outside CI).
 - The comparator's input noise, an estimate from ``.noise`` since ngspice has no periodic noise
-  analysis, is 0.87 mV rms at typical (0.70 and 1.08 mV at slow_cold and fast_hot) against the
+  analysis, is 0.87 mV rms at typical (0.69 and 1.07 mV at slow_cold and fast_hot) against the
   plan's 0.5 mV, and the comparator takes 0.24 to 0.28 pJ a decision against 0.2 pJ.
-- The load step at floor 0 bottoms at 1.066 V against the stretch aim of 1.35 V. Use a floor of 8
+- The load step at floor 0 bottoms at 0.990 V against the stretch aim of 1.35 V. Use a floor of 8
   where a 20 µA step can come without warning.

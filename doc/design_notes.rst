@@ -832,8 +832,17 @@ figures did not (see Extracted core needs 10 ns at 1 µA). At 10 ns slow_cold he
 0.02 mV and 0.07 points, but at typical the 1 µA output took one of two values 3.75 mV apart
 (1.49908 V at 10 ns, 1.50283 V at 5 ns and at 20 ns), two fire patterns that a five-cycle window
 does not average out: over 10 and 15 cycles the two runs came within 2.25 and 1.49 mV. The load
-step's floor 0 low point moved by 2.25 mV at 1.0 V. Both are open with the extracted core, which
-the whole-converter benches do not simulate now (core_in_converter).
+step's floor 0 low point moved by 2.25 mV at 1.0 V. The core's clock then still rang at codes 5
+to 7 (see Extracted core chatters at fast_hot in the converter).
+
+After the clock was routed away from the trigger, ``make step-check`` ran every run of the check
+on the extracted core again (clone of commit 52ad2ab, 2026-12-23, ``build/step_check/report.txt``).
+Every figure held: outputs moved by at most 0.34 mV (the floor 8 low point of the load step) and
+efficiencies by at most 0.27 points. The 1 µA output moved 0.01 mV at typical (1.50154 to
+1.50153 V) and at slow_cold (1.50638 to 1.50637 V), and the floor 0 low point 0.03 mV
+(0.98939 to 0.98942 V). No run counted a fire in the clock's low half. The oscillator change of
+commit 9e7ac91 (low-Vt upper feedback, six-unit ramp) came after this check, and the check was
+not repeated on it.
 
 Crossings
 ---------
@@ -986,7 +995,7 @@ CPU time
 Every whole-converter bench runs Gear integration with ``chgtol=1e-16``. The table gives each
 bench's CPU per run (user and system time of its ngspice processes, which the command benches
 print as ``cpu_s``) in the sign-off run of 2026-12-23 (``.ci/run`` on a clean clone, commit
-170579f), with up to eight runs at once on eight cores, so a run alone takes somewhat less. The
+4643951, extracted core in every whole-converter bench), with up to eight runs at once on eight cores, so a run alone takes somewhat less. The
 deck benches print no CPU figure, and their times are single runs at one corner made while the
 blocks were worked on (2026-12-22), on the same machine. The flow and the sequencer bench were
 timed alone on one core (2026-12-23).
@@ -1003,44 +1012,44 @@ timed alone on one core (2026-12-23).
    * - converter (20 µA, 5 + 10 cycles)
      - 10 ns
      - 3 corners, and 2 more for the planted circuit faults
-     - 142 to 166 s
-     - 12.5 min
+     - 145 to 158 s
+     - 13.2 min
      - 2 min
    * - regulation (4 or 5 trim trials of 1 + 3 cycles, 20 µA 2 + 8, 1 µA 2 + 5)
      - 10 ns
      - 3 corners × 3 Vin
-     - 352 to 477 s
-     - 61 min
+     - 347 to 476 s
+     - 60 min
      - 8 min
    * - quiescent (zero load, 2 intervals after the first burst)
      - 50 ns
      - 1
-     - 222 s
-     - 3.7 min
+     - 240 s
+     - 4.0 min
      - 5 min
    * - startup (10 µs and 100 µs ramps, 6 + 3 cycles after hand-over)
      - 50 ns
      - 3
-     - 151 to 195 s
-     - 8.4 min
+     - 139 to 179 s
+     - 7.9 min
      - 6 min
    * - step (floor 0 and 8)
      - 10 ns
      - 1
-     - 316 s
-     - 5.3 min
+     - 383 s
+     - 6.4 min
      - 6 min
    * - model (block decks, then the converter at 20 µA)
      - 10 ns in the converter run
      - 3
-     - 169 to 192 s
-     - 9 min
+     - 188 to 205 s
+     - 9.9 min
      - 5 min
    * - trim_search (taps, trip point and stage decks, then the model)
      - per deck
      - 20 samples
-     - 15 to 19 s
-     - 5.3 min
+     - 14 to 15 s
+     - 4.8 min
      - 0.5 min
    * - switches, drivers, comparator, oscillator, divider, slow_ramp
      - per deck
@@ -1060,17 +1069,17 @@ timed alone on one core (2026-12-23).
      - 3.3 s, 102 s
      - 1.8 min
      - 2, 10 min
-   * - core (signoff/core.toml: DRC, LVS, extraction, core bench, fault)
-     - 0.2 ns
-     - 3 corners
-     - 24 to 27 s
-     - 2 min
+   * - core (signoff/core.toml: DRC, LVS, extraction, core and core_clock benches, fault)
+     - 0.2 ns and 10 ns
+     - 3 corners each
+     - 24 to 27 s and about 50 s
+     - 4.5 min
      - 3 min
 
-The sum is about 135 core-minutes. The operating system counted 132 user-minutes for the whole
-``.ci/run`` (22 minutes on 8 cores), against the plan's 180 with the model and logic. With the
-extracted core in the whole-converter benches the same run took 183 user-minutes (33 minutes on
-8 cores, with other runs on the machine), over the budget.
+The sum is about 138 core-minutes. The operating system counted 134 user-minutes for the whole
+``.ci/run`` (22 minutes on 8 cores), against the plan's 180 with the model and logic. An earlier run with the extracted core, before the clock
+was routed away from the trigger, took 183 user-minutes: the bursts of clock edges at codes 5 to
+7 had doubled the cost of the light-load runs.
 
 Layout
 ------
@@ -1154,7 +1163,10 @@ Extracted core chatters at fast_hot in the converter
    clock periods shorter than half the longest at codes 5 to 7 at each corner: 0 with this
    layout, and 71 at fast_hot with the old one (``signoff sim signoff/core.toml core_clock
    --corner fast_hot`` on a clone of commit ebbe0cf with the bench added, 2026-12-23). Every
-   whole-converter bench simulates the extracted core again.
+   whole-converter bench simulates the extracted core again. In the sign-off run of commit
+   4643951, after the oscillator change for the 1.15 V crossing, core_decided is 3.30, 3.13 and
+   3.07 MHz, core_clock_short 0 at every corner, and every whole-converter run counted no fire in
+   the clock's low half.
 
 Model and trim search
 ---------------------

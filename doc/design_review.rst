@@ -183,8 +183,10 @@ says so and stands in signoff/pending.
      - Met at 1.40 V before the ramp was widened: code 11 at 3.45 MHz or more, ratios 1.77 to
        2.15, decision 7.6 ns at most, and at 1.15 V everything kept working. Rerun with the wider
        ramp (ratios bench only, 2026-12-23): the ff, res and cap high crossing is now met (code 11
-       at 3.47 MHz), while at ss −40 °C the code 7 ratio is 2.207 at 1.40 V and codes 1 to 4 give
-       no ratio within the bench's window at 1.15 V (open, signoff/pending).
+       at 3.47 MHz), while at ss −40 °C the code 7 ratio was 2.207 at 1.40 V and code 0 swung
+       small at 1.15 V. With the trigger's upper feedback low-Vt, a longer Xndrop and a six-unit
+       ramp both are met: code 7 ratio 2.165 at 1.40 V, code 1 ratio 1.068 and code 11 3.47 MHz at
+       1.15 V (ratios bench through ``make crossings``' configuration, 2026-12-23).
    * - W5
      - A flying capacitor at half its value, as a model-moving fault, is absorbed by the loop at
        typical.
@@ -279,8 +281,9 @@ says so and stands in signoff/pending.
        sit beside its capacitors, and the ramp and starve boost are wider (design notes).
      - core_decided (``signoff/core.toml``), and every whole-converter bench, which simulates the
        extracted core
-     - Fixed: code 11 at 3.03 MHz or more, every decision right, after the clock was routed
-       away from the trigger (D18; core configuration, 2026-12-23).
+     - Fixed: code 11 at 3.30, 3.13 and 3.07 MHz at typical, slow_cold and fast_hot, every
+       decision right, after the clock was routed away from the trigger (D18; sign-off run,
+       commit 4643951).
    * - D11
      - S4's well floated 0.40 V below its source at slow_cold, 2.7 V in phase 2.
      - Serious
@@ -299,8 +302,8 @@ says so and stands in signoff/pending.
      - Serious
      - A starve boost from code 5 up, and mirror bits 8% wider.
      - oscillator_code11, code11_frequency
-     - Fixed at the corners (3.25 MHz or more). Over mismatch 1 of 20 samples runs 2.88 MHz after
-       the ramp was widened for the drawn core (open, three attempts in the design notes).
+     - Fixed at the corners and over 20 mismatch samples, the lowest at 3.01 MHz, after the ramp
+       grew to six units with the trigger change of the low-supply crossings (W4).
    * - D14
      - Yosys re-encoded the sequencer's history register one-hot. With ``ready`` released inside
        the registers' recovery window and fire high, two bits could clear together, and the code
@@ -347,5 +350,5 @@ says so and stands in signoff/pending.
        also stopped the bursts but cost code 11 a quarter, and capacitors on st and sb made
        them worse (design notes).
      - core_clock_short (``signoff/core.toml``), low_half_fires of every whole-converter bench
-     - Fixed: no short period at codes 5 to 7 at any corner, 71 at fast_hot on the old layout
-       (core configuration, 2026-12-23).
+     - Fixed: no short period at codes 5 to 7 at any corner (sign-off run, commit 4643951), 71
+       at fast_hot on the old layout, and low_half_fires 0 in every whole-converter run.

@@ -24,37 +24,36 @@ the power switches are g5v0d10v5 devices.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-23 (commit 170579f, the sign-off run), which ran `signoff run` on both configurations.
-The converter's figures are simulated on the schematic: transistors with junction areas and
-estimated wire loads on every net. The comparator and oscillator are also drawn as one core,
-which `signoff/core.toml` judges on its extracted netlist (see Layout). Each whole-converter run
+2026-12-23 (commit 4643951, the sign-off run), which ran `signoff run` on both configurations
+and ended SIGNOFF PASS on each. The converter's figures are simulated with the comparator and
+oscillator drawn as one core and extracted (see Layout), and the other blocks on their
+schematics: transistors with junction areas and estimated wire loads on every net. Each whole-converter run
 starts regulated, stops on its last counted switching cycle, and counts only with no fire in the
 clock's low half. Unmet rows stand in signoff/pending with their reasons, and the datasheet
 (doc/datasheet.rst) lists every row at every corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| regulates_typical, output mean at the centre trim code, 20 µA | 1.46 to 1.54 V | 1.502 V | | | met |
-| regulates, the same at every corner | 1.40 to 1.60 V | 1.502 V | 1.501 V | 1.504 V | met |
-| loop_settles, codes visited at 20 µA | at most 2 | 2 | 2 | 2 | met |
-| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.498 / 1.500 / 1.506 V | 1.501 / 1.501 / 1.504 V | 1.498 / 1.501 / 1.505 V | met |
-| ripple_20u, 2.7 / 3.0 / 3.3 V | at most 100 mV | 22 / 32 / 42 mV | 17 / 35 / 48 mV | 15 / 30 / 44 mV | met |
-| efficiency_20u, 3.0 V | at least 55% | 69.2% | 70.0% | 64.9% | met |
-| vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.501 / 1.505 / 1.503 V | 1.503 / 1.505 / 1.503 V | 1.499 / 1.501 / 1.507 V | met |
-| efficiency_1u, 3.0 V | at least 45% | 58.9% | | | met |
-| quiescent, zero load, bias included | at most 200 nA | 41.5 nA | | | met |
-| startup, lowest output after 10 µs and 100 µs Vin ramps | 1.40 to 1.60 V | 1.501 V | 1.458 V | 1.472 V | met |
+| regulates_typical, output mean at the centre trim code, 20 µA | 1.46 to 1.54 V | 1.506 V | | | met |
+| regulates, the same at every corner | 1.40 to 1.60 V | 1.506 V | 1.501 V | 1.504 V | met |
+| loop_settles, codes visited at 20 µA | at most 2 | 1 | 2 | 2 | met |
+| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.501 / 1.505 / 1.503 V | 1.499 / 1.501 / 1.501 V | 1.497 / 1.500 / 1.500 V | met |
+| ripple_20u, 2.7 / 3.0 / 3.3 V | at most 100 mV | 18 / 31 / 46 mV | 21 / 29 / 43 mV | 18 / 36 / 55 mV | met |
+| efficiency_20u, 3.0 V | at least 55% | 62.9% | 66.5% | 68.6% | met |
+| vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.501 / 1.503 / 1.479 V | 1.502 / 1.503 / 1.500 V | 1.498 / 1.500 / 1.498 V | met |
+| efficiency_1u, 3.0 V | at least 45% | 64.0% | | | met |
+| quiescent, zero load, bias included | at most 200 nA | 50.1 nA | | | met |
+| startup, lowest output after 10 µs and 100 µs Vin ramps | 1.40 to 1.60 V | 1.500 V | 1.456 V | 1.447 V | met |
 | trim_search, search against the exhaustive best code, 20 samples (model) | at most 1 code | 0 in every sample | | | met |
-| model_agreement, model against transistors at 20 µA (model) | at most 10 mV | 3.0 mV | | | met |
+| model_agreement, model against transistors at 20 µA (model) | at most 10 mV | 1.6 mV | | | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 9.81 ns, 0.29 ns | | | met |
-| load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 1.066 V | | | stretch, missed |
-| model_efficiency_1u (stretch, model) | at least 60% | 64.9% | | | stretch, met |
+| load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 0.990 V | | | stretch, missed |
+| model_efficiency_1u (stretch, model) | at least 60% | 64.6% | | | stretch, met |
 
-The regulation bench's own trim search chose code 8 at every corner. At floor 8 the load step
-bottoms at 1.439 V. The efficiency at 1 µA is 58.9% at typical, 69.3% at slow_cold and 49.4% at
-fast_hot, where no row holds it. The model reads high at light load (64.9% at typical), most
-likely because it leaves out the flying capacitors' leakage between fires.
+The regulation bench's own trim search chose code 8 at every corner. The efficiency at 1 µA is
+64.0% at typical, 62.9% at slow_cold and 38.4% at fast_hot, where no row holds it and the loop
+climbs to code 8 at 1 µA. The model gives 64.6% at typical.
 
 The project adds its own rows beside the locked ones, all met in the sign-off run unless stated:
 
@@ -63,15 +62,15 @@ The project adds its own rows beside the locked ones, all met in the sign-off ru
 | low_half_fires of the converter, regulation, quiescent, step, startup and model runs | 0 in every run |
 | switch_junctions, bottom_plate_dip | junctions at most 0.19 V forward, C1's bottom plate at least −0.12 V |
 | slow_ramp_peak, slow_ramp_ready (10 ms ramps) | peak at most 1.451 V, vin at least 0.052 V past the ready condition |
-| oscillator_code11, oscillator ratios, runts | 3.79 MHz or more, ratios 1.75 to 2.14, no runt |
+| oscillator_code11, oscillator ratios, runts | 3.83 MHz or more, ratios 1.74 to 2.15, no runt |
 | comparator_decision at 1 mV | 7.5 ns at most |
 | divider settling, codes 0 and 15 | 0.072 µs at most |
 | phase time constants | at most 35.3 and 25.6 ns (slow_cold) |
-| model_agreement_corners | 3.0, 1.6 and 2.7 mV |
+| model_agreement_corners | 1.6, 2.3 and 2.9 mV |
 | comparator_offset, 20 samples | σ 2.84 mV |
 | trim_reach, 20 samples | 4.45 mV at most |
-| oscillator ratios, 20 samples | 1.70 to 2.19 |
-| code11_frequency, 20 samples | 2.88 to 5.53 MHz, 1 under 3 MHz, unmet |
+| oscillator ratios, 20 samples | 1.72 to 2.20 (2.196) |
+| code11_frequency, 20 samples | 3.01 to 5.31 MHz |
 | trim_holds, 20 samples (model) | trimmed output within 6.8 mV of 1.5 V over Vin 2.7 to 3.3 V and −40 to 85 °C |
 
 Before trim the output at the centre code has a spread of 4.7 mV σ over the 20 samples (−5.3 to
@@ -93,7 +92,7 @@ an array of 22 fF MIM units.
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | 0 errors |
 | LVS, Magic and netgen, against circuits/core.spice | match |
-| core_decided: code 11 frequency with right decisions at 1 mV, extracted | 3.32, 3.29 and 3.03 MHz at typical, slow_cold and fast_hot, every decision right |
+| core_decided: code 11 frequency with right decisions at 1 mV, extracted | 3.30, 3.13 and 3.07 MHz at typical, slow_cold and fast_hot, every decision right |
 | core_clock_short: clock periods under half the longest at codes 5 to 7, extracted | 0 at every corner |
 
 Every whole-converter bench simulates the extracted core. The clock leaves the oscillator's
