@@ -46,12 +46,18 @@ cs2 c2 0 10f
 cs1 c1 0 10f
 cs0 c0 0 10f
 
-* Comparator inputs
-* The tap sits 5 mV under the reference, so that the comparator decides a
-* fire on every rising edge, as in a burst of cycles.
+* Reference through its source impedance
 vref vrefsrc 0 {vref}
 rref vrefsrc inp 100k
-vtap inn 0 {vref - 5m}
+
+* Divider equivalent
+* The string's top holds the tap 5 mV under the reference, so that the
+* comparator decides a fire on every rising edge, as in a burst of cycles.
+vtop vtop 0 {(vref - 5m) / 0.6}
+rtop vtop inn 30Meg
+rbot inn 0 45Meg
+xctop vtop inn sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
+xcbot inn 0 sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6
 
 xdut vout 0 ibias c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 inp inn fire clk core
 
@@ -75,10 +81,10 @@ xfiresequencer fire 0 0 vlogic vlogic firesequencer sky130_fd_sc_hd__buf_2
 set num_threads=1
 save v(clk)
 let short = 0
-* Each code runs for about three periods of the drawn core at fast_hot
-* (5.4, 10.4 and 18 us at codes 7, 6 and 5), at the 10 ns step of the 1 uA runs.
+* Each code runs for four to five periods of the drawn core at fast_hot
+* (5.3, 10.3 and 17.5 us at codes 7, 6 and 5), at the 10 ns step of the 1 uA runs.
 foreach k 7 6 5
-  let tstop = 17e-6 * 2^(7 - $k)
+  let tstop = 24e-6 * 2^(7 - $k)
   alterparam code = $k
   reset
   tran 1n $&tstop 0 10n

@@ -998,7 +998,8 @@ print as ``cpu_s``) in the sign-off run of 2026-12-23 (``.ci/run`` on a clean cl
 4643951, extracted core in every whole-converter bench), with up to eight runs at once on eight cores, so a run alone takes somewhat less. The
 deck benches print no CPU figure, and their times are single runs at one corner made while the
 blocks were worked on (2026-12-22), on the same machine. The flow and the sequencer bench were
-timed alone on one core (2026-12-23).
+timed alone on one core (2026-12-23), and so was the core_clock bench at typical and fast_hot
+(``signoff sim signoff/core.toml core_clock``, 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -1072,11 +1073,11 @@ timed alone on one core (2026-12-23).
    * - core (signoff/core.toml: DRC, LVS, extraction, core and core_clock benches, fault)
      - 0.2 ns and 10 ns
      - 3 corners each
-     - 24 to 27 s and about 50 s
-     - 4.5 min
+     - 24 to 27 s and 70 to 80 s
+     - 5.5 min
      - 3 min
 
-The sum is about 138 core-minutes. The operating system counted 134 user-minutes for the whole
+The sum is about 139 core-minutes. The operating system counted 134 user-minutes for the whole
 ``.ci/run`` (22 minutes on 8 cores), against the plan's 180 with the model and logic. An earlier run with the extracted core, before the clock
 was routed away from the trigger, took 183 user-minutes: the bursts of clock edges at codes 5 to
 7 had doubled the cost of the light-load runs.
