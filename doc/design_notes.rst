@@ -816,7 +816,7 @@ clock edges set the number of points.
 
 Every run of the check counted no fire in the clock's low half.
 
-For the benches as they now stand (schematic blocks, 10 ns at 1 µA and in the load step), the
+For the benches as they stood at commit 170579f (schematic blocks, 10 ns at 1 µA and in the load step), the
 runs whose step changed were repeated at half the step, 5 ns, against the sign-off run's figures
 (commit 170579f, ``ILMCAP_STEP_SCALE=0.5 signoff sim`` of the regulation bench at Vin 3.0 V and of
 the step bench, 2026-12-23). At typical vout_20u moved 1.50046 to 1.50040 V, vout_1u 1.50482 to
@@ -841,8 +841,18 @@ Every figure held: outputs moved by at most 0.34 mV (the floor 8 low point of th
 efficiencies by at most 0.27 points. The 1 µA output moved 0.01 mV at typical (1.50154 to
 1.50153 V) and at slow_cold (1.50638 to 1.50637 V), and the floor 0 low point 0.03 mV
 (0.98939 to 0.98942 V). No run counted a fire in the clock's low half. The oscillator change of
-commit 9e7ac91 (low-Vt upper feedback, six-unit ramp) came after this check, and the check was
-not repeated on it.
+commit 9e7ac91 (low-Vt upper feedback, six-unit ramp) came after this check.
+
+``make step-check`` was then run on commit 91a9894, which has that change (clone, 2026-12-23,
+with a ``.ci/run`` on the same machine). Every run that finished held: the converter at typical
+and slow_cold (outputs within 0.03 mV, efficiency within 0.20 points), the regulation bench at
+typical, Vin 3.0 V (1.50522 to 1.50524 V and 62.92 to 62.73% at 20 µA, 1.50340 to 1.50339 V and
+64.04 to 63.91% at 1 µA), quiescent (no movement in its low and high levels), the load step
+(0.99009 to 0.99012 V at floor 0, 1.44033 to 1.44061 V at floor 8) and start-up at typical and
+slow_cold (within 0.02 mV). Every one of these runs counted no fire in the clock's low half. The
+regulation bench at slow_cold had its run at the bench step done (1.50128 V at 20 µA and 1.50335 V
+at 1 µA) but not its half-step run when these notes were written, so that corner's 1 µA figures
+are not shown to hold on this commit.
 
 Crossings
 ---------
@@ -1078,7 +1088,10 @@ timed alone on one core (2026-12-23), and so was the core_clock bench at typical
      - 3 min
 
 The sum is about 139 core-minutes. The operating system counted 134 user-minutes for the whole
-``.ci/run`` (22 minutes on 8 cores), against the plan's 180 with the model and logic. An earlier run with the extracted core, before the clock
+``.ci/run`` (22 minutes on 8 cores), against the plan's 180 with the model and logic. A second
+``.ci/run`` on commit 91a9894, made while ``make step-check`` used five more cores, took
+156 user-minutes and 34 minutes, with the same verdicts and figures, as each run took 15 to 25%
+more CPU on the shared machine. An earlier run with the extracted core, before the clock
 was routed away from the trigger, took 183 user-minutes: the bursts of clock edges at codes 5 to
 7 had doubled the cost of the light-load runs.
 
