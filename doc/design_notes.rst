@@ -844,15 +844,15 @@ efficiencies by at most 0.27 points. The 1 µA output moved 0.01 mV at typical (
 commit 9e7ac91 (low-Vt upper feedback, six-unit ramp) came after this check.
 
 ``make step-check`` was then run on commit 91a9894, which has that change (clone, 2026-12-23,
-with a ``.ci/run`` on the same machine). Every run that finished held: the converter at typical
+with a ``.ci/run`` on the same machine). Every figure held: the converter at typical
 and slow_cold (outputs within 0.03 mV, efficiency within 0.20 points), the regulation bench at
 typical, Vin 3.0 V (1.50522 to 1.50524 V and 62.92 to 62.73% at 20 µA, 1.50340 to 1.50339 V and
 64.04 to 63.91% at 1 µA), quiescent (no movement in its low and high levels), the load step
 (0.99009 to 0.99012 V at floor 0, 1.44033 to 1.44061 V at floor 8) and start-up at typical and
-slow_cold (within 0.02 mV). Every one of these runs counted no fire in the clock's low half. The
-regulation bench at slow_cold had its run at the bench step done (1.50128 V at 20 µA and 1.50335 V
-at 1 µA) but not its half-step run when these notes were written, so that corner's 1 µA figures
-are not shown to hold on this commit.
+slow_cold (within 0.02 mV), and the regulation bench at slow_cold (1.50128 to 1.50124 V and
+66.524 to 66.36% at 20 µA, 1.50335 to 1.50333 V and 62.899 to 62.819% at 1 µA). No run counted
+a fire in the clock's low half, and the check reported no figure past its bound
+(``build/step_check/report.txt``).
 
 Crossings
 ---------

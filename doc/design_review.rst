@@ -166,8 +166,7 @@ says so and stands in signoff/pending.
      - ``make step-check``
      - Met: outputs moved by at most 0.82 mV and efficiencies by 0.16 points (step check,
        2026-12-23). The 20 µA runs moved to a 10 ns step for it (design notes). On the extracted
-       core and the final oscillator (commit 91a9894) every finished run held; the half-step run
-       of the regulation bench at slow_cold had not finished (design notes).
+       core and the final oscillator (commit 91a9894) every figure held (design notes).
    * - W3
      - A cure for V1 that works only by a 5 ns cap everywhere would not fit the budget.
      - Serious
