@@ -52,7 +52,7 @@ Ports
    * - ready
      - output
      - vout
-     - the output is up and the start-up path is released
+     - the output is up and the start-up path is released; it can pulse once before it holds
 
 Operating conditions
 --------------------
@@ -105,7 +105,7 @@ files (``make datasheet``).
      - 1.500 to 1.503 V
      - 1.498 to 1.500 V
      - 1.46 to 1.54 V
-   * - Ripple at 20 µA, Vin 2.7 to 3.3 V
+   * - Ripple at 20 µA over eight switching cycles, Vin 2.7 to 3.3 V
      - 18 to 46 mV
      - 21 to 43 mV
      - 18 to 55 mV
@@ -156,15 +156,19 @@ Efficiency and output against load
 
 Ripple
    The output rises by a jump of q_out/Cout at each fire and droops between edges. At 20 µA the
-   loop settles on one code or two adjacent codes from 9 to 11.
+   loop settles on two adjacent codes from 9 to 11 and now and then steps one code lower for a
+   few cycles, where the output droops further between edges. The ripple figures are taken over
+   eight switching cycles without such a step, so the peak-to-peak ripple of a longer run is
+   larger, most at Vin 3.3 V.
 
    .. image:: plots/ripple.png
 
 Start-up
    On a Vin ramp the start-up path brings vout up while the controller is held in reset. It
    clamps vout near 1.4 V while ``ready`` is low. ``ready`` rises once vout reaches about
-   1.32 V and vin is at least 1.5·vout + 0.3 V, and switching takes over at code 11. ``ready``
-   falls again below about 1.15 V (brown-out).
+   1.32 V and vin is at least 1.5·vout + 0.3 V, and switching takes over at code 11. With no
+   load, ``ready`` can give a short pulse just before it rises for good. ``ready`` falls again
+   below about 1.15 V (brown-out).
 
    .. image:: plots/startup.png
 

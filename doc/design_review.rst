@@ -30,7 +30,7 @@ says so and stands in signoff/pending.
      - Serious
      - Cout is 800 pF (cap_mim_m3_1), ripple budgeted as 2·q_out/Cout = 83 mV.
      - ripple_20u at Vin 3.3 V, every corner (regulation bench)
-     - Met: at most 47.8 mV, slow_cold, 3.3 V (sign-off run).
+     - Met over eight switching cycles: at most 47.8 mV, slow_cold, 3.3 V (sign-off run).
    * - R2
      - Adjacent oscillator codes 2.2 apart at 3.0 V, 20 µA make the loop hunt over codes 9 to 11.
      - Serious
@@ -38,8 +38,8 @@ says so and stands in signoff/pending.
        ratios held to 1.6 to 2.2.
      - loop_settles (converter bench), the oscillator's ratio rows at every corner and over 20
        mismatch samples, the sequencer rule test
-     - Met: 2 codes at every corner (sign-off run). Ratios 1.70 to 2.19 over 20 samples (ratios
-       bench). The first cut's 3 codes came partly from D7.
+     - Met over the converter bench's cycles: 2 codes at every corner (sign-off run). Ratios
+       1.70 to 2.19 over 20 samples (ratios bench). The first cut's 3 codes came partly from D7.
    * - R3
      - Start-up hands over at vout 1.3 V while vin is still 1.55 to 1.8 V on a 100 µs ramp at
        slow_cold, so each fire pulls the output down.

@@ -36,9 +36,9 @@ clock's low half. Unmet rows stand in signoff/pending with their reasons, and th
 |---|---|---|---|---|---|
 | regulates_typical, output mean at the centre trim code, 20 µA | 1.46 to 1.54 V | 1.506 V | | | met |
 | regulates, the same at every corner | 1.40 to 1.60 V | 1.506 V | 1.501 V | 1.504 V | met |
-| loop_settles, codes visited at 20 µA | at most 2 | 1 | 2 | 2 | met |
+| loop_settles, codes visited over the converter bench's cycles | at most 2 | 1 | 2 | 2 | met |
 | vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.501 / 1.505 / 1.503 V | 1.499 / 1.501 / 1.501 V | 1.497 / 1.500 / 1.500 V | met |
-| ripple_20u, 2.7 / 3.0 / 3.3 V | at most 100 mV | 18 / 31 / 46 mV | 21 / 29 / 43 mV | 18 / 36 / 55 mV | met |
+| ripple_20u, ripple at 20 µA over eight switching cycles, 2.7 / 3.0 / 3.3 V | at most 100 mV | 18 / 31 / 46 mV | 21 / 29 / 43 mV | 18 / 36 / 55 mV | met |
 | efficiency_20u, 3.0 V | at least 55% | 62.9% | 66.5% | 68.6% | met |
 | vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.501 / 1.503 / 1.479 V | 1.502 / 1.503 / 1.500 V | 1.498 / 1.500 / 1.498 V | met |
 | efficiency_1u, 3.0 V | at least 45% | 64.0% | | | met |
@@ -118,7 +118,7 @@ rows from their end, so that no clock wiring runs beside the trigger's starved s
 | ibias | input | analog | 10 nA bias current, sunk by ilmcap |
 | trim[3:0] | input | vout | trim code from fuses, static; a higher code gives a higher output |
 | floor[3:0] | input | vout | lowest oscillator code, static, 0 by default |
-| ready | output | vout | output is up and the start-up path is released |
+| ready | output | vout | the output is up and the start-up path is released; it can pulse once before it holds |
 
 ## Tools
 
