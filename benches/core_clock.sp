@@ -59,7 +59,10 @@ rbot inn 0 45Meg
 xctop vtop inn sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
 xcbot inn 0 sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6
 
-xdut vout 0 ibias c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 inp inn fire clk core
+* Ready high, as once the output is up, from the power stage's output inverter
+rready vlogic ready 10k
+
+xdut vout 0 ibias ready c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 inp inn fire clk core
 
 * Next stages: the drivers' and the sequencer's inputs on clk and fire, and
 * the run of clk to the drivers (its wire load in the drivers' schematic)

@@ -78,8 +78,11 @@ xbufm2 t2m 0 0 vlogic vlogic m2 sky130_fd_sc_hd__buf_2
 xbufm1 t1r 0 0 vlogic vlogic m1 sky130_fd_sc_hd__buf_2
 xbufm0 t0r 0 0 vlogic vlogic m0 sky130_fd_sc_hd__buf_2
 
+* Ready high, as once the output is up, from the power stage's output inverter
+rready vlogic ready 10k
+
 * Oscillator
-xosc vout 0 ibias c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 clk oscillator
+xosc vout 0 ibias ready c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 clk oscillator
 
 * Clock loads
 * 30 fF stands for the comparator's clock gates (estimated load).

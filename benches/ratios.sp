@@ -29,7 +29,10 @@ vmir2 m2 0 {mir2}
 vmir1 m1 0 {mir1}
 vmir0 m0 0 {mir0}
 
-xosc vout 0 ibias c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 clk oscillator
+* Ready high, as once the output is up, from the power stage's output inverter
+rready vlogic ready 10k
+
+xosc vout 0 ibias ready c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 clk oscillator
 
 * Clock loads
 * 30 fF stands for the comparator's clock gates (estimated load).

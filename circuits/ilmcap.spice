@@ -8,7 +8,7 @@ xdrivers vin vout vss clk fire ready_hv g1 g2 g3 g4 g5 g6 g7 drivers
 
 * regulation loop
 xdivider vout vss trim3 trim2 trim1 trim0 fb divider
-xcore vout vss ibias cap6 cap5 cap4 cap3 cap2 cap1 cap0 mirror3 mirror2 mirror1 mirror0 vref fb fire clk core
+xcore vout vss ibias ready cap6 cap5 cap4 cap3 cap2 cap1 cap0 mirror3 mirror2 mirror1 mirror0 vref fb fire clk core
 
 * sequencer inputs
 asequencer_in [clk ready fire floor3 floor2 floor1 floor0]
@@ -53,6 +53,10 @@ Cw_mirror3 mirror3 vss 10f
 Cw_mirror2 mirror2 vss 10f
 Cw_mirror1 mirror1 vss 10f
 Cw_mirror0 mirror0 vss 10f
+
+* Ready route
+* ready runs about 100 um on from the sequencer's input to the core at 0.1 fF/um.
+Cw_ready ready vss 10f
 
 * Bring the code out at 1 V a bit for benches only. Nothing in the macro reads it.
 acode_out [code3_d code2_d code1_d code0_d] [code3 code2 code1 code0] code_out

@@ -1,12 +1,28 @@
 * ilmcap oscillator
 
-.subckt oscillator vout vss ibias c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 clk
+.subckt oscillator vout vss ibias ready c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 clk
 
 * Bias input
 * W 4 L 8: 10 nA at 2.5 nA/um, Vgs 0.41 V, gm/ID 25 (nfet_01v8 typical table, L 4 is its longest)
 Xnbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4 pF: a bit that switches moves the bias gate by under 1 mV, as gm is only 0.25 uS at 10 nA and gm/ID 25 (nfet_01v8 typical table, L 4)
 Xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* Bias precharge while not ready
+* The bias alone takes about 0.2 ms to charge Xcbias from 0 V on power-up, and a
+* hand-over before then leaves code 11 too slow to carry the load. While ready is
+* low, a follower charges the bias node until Xnlimit's copy of the bias density
+* matches the stack's current, a little above its operating point.
+* W 0.42 L 15, two in series: 92, 113 and 145 nA at Vsg 1.4 V, slow_cold, typical and fast_hot (DC sweep); one alone at L 20 has no valid slow_cold model bin
+Xpprecharge1 prechargemid ready vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* as Xpprecharge1
+Xpprecharge2 precharge ready prechargemid vout sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 16 L 4: W/L eight times Xnbias's, so the follower stops 4, 18 and 35 mV above the bias node's operating point at slow_cold, typical and fast_hot (scratch runs, vout 1.4 V, ready held low); W 12 gave 11, 29 and 49 mV, and the first clock periods after hand-over at fast_hot were 50 ns
+Xnlimit precharge ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W 0.42 L 2: about 5 uA at Vgs 1.1 V (DC sweep), which charges the 4 pF to 0.5 V in under 1 us
+Xnfollower vout precharge ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, holds the follower off while ready
+Xnrelease precharge ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Code-scaled reference
 * W 1 L 8: one unit, 2.5 nA at every code, 2.5 nA/um at Vgs 0.41 V (nfet_01v8 typical table, L 4)
@@ -370,8 +386,11 @@ Xcbit6_62 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 Xcbit6_63 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 
 * Wire loads
-* Each net carries 1 fF of local route plus 0.2 fF for each device terminal beyond its second (bodies not counted), and ibias and the tops of bits 3 to 6 carry none, as they hold 100 fF or more. The selects run about 100 um from their buffers at 0.1 fF/um in place of the 1 fF, and the run of clk to the drivers is loaded in the drivers.
+* Each net carries 1 fF of local route plus 0.2 fF for each device terminal beyond its second (bodies not counted), and ibias and the tops of bits 3 to 6 carry none, as they hold 100 fF or more. The selects run about 100 um from their buffers, and ready about 100 um from the power stage, at 0.1 fF/um in place of the 1 fF, and the run of clk to the drivers is loaded in the drivers.
 Cw_clk clk vss 1.0f
+Cw_ready ready vss 10.2f
+Cw_precharge precharge vss 1.4f
+Cw_prechargemid prechargemid vss 1.0f
 Cw_c6 c6 vss 10.2f
 Cw_c5 c5 vss 10.2f
 Cw_c4 c4 vss 10.2f

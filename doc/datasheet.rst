@@ -125,7 +125,8 @@ files (``make datasheet``).
      -
      -
      - at most 200 nA
-   * - Output after a 10 µs or 100 µs Vin ramp, 75 kΩ
+   * - Output after a Vin ramp: 10 µs and 100 µs into 75 kΩ, 10 µs from an unpowered chip into
+       20 µA
      - 1.500 V
      - 1.456 V
      - 1.447 V
@@ -166,7 +167,9 @@ Ripple
 Start-up
    On a Vin ramp the start-up path brings vout up while the controller is held in reset. It
    clamps vout near 1.4 V while ``ready`` is low. ``ready`` rises once vout reaches about
-   1.32 V and vin is at least 1.5·vout + 0.3 V, and switching takes over at code 11. With no
+   1.32 V and vin is at least 1.5·vout + 0.3 V, and switching takes over at code 11. While
+   ``ready`` is low, the oscillator's bias node is charged to a little above its operating point,
+   so code 11 carries the load from hand-over even when the chip starts unpowered. With no
    load, ``ready`` can give a short pulse just before it rises for good. ``ready`` falls again
    below about 1.15 V (brown-out).
 

@@ -679,6 +679,39 @@ Zero load comes in single pulses
    input current is averaged over whole intervals between the starts of two bursts of cycles, not
    over a number of cycles.
 
+Hand-over before the bias node was up
+   Every whole-converter run, the start-up ramps included, started from an operating point, in
+   which the ideal 10 nA source has already charged the oscillator's bias node. On an unpowered
+   chip every node starts at 0 V, and the bias alone charges Xcbias and the mirror gates at about
+   2.5 mV/µs, so the node reaches its operating point about 0.2 ms after power-up. ``ready``
+   depends only on vout and vin, and in a cold start at fast_hot (10 µs ramp to 3.3 V, 20 µA
+   constant-current load, ``uic``) it rose at 27.1 µs with the bias node at 0.068 V. Code 11 gave
+   a few slow edges, the output fell to 1.083 V, ``ready`` rose four times in 80 µs, and the
+   startup bench's figure was 1.2265 V against 1.40 V (startup bench with the cold run added,
+   extracted core, 2026-12-23). Holding ``ready`` until the node is up would need a second current
+   to compare it against, so the node is charged instead.
+
+   Fix: while ``ready`` is low, a follower (Xnfollower) charges the bias node from vout until
+   Xnlimit, at eight times the W/L of Xnbias, carries the current of a long PMOS stack
+   (Xpprecharge1, Xpprecharge2). That puts the node a little above its operating point: 4, 18 and
+   35 mV at slow_cold, typical and fast_hot in scratch runs of the oscillator with vout at 1.4 V
+   and ``ready`` held low, where the stack's current grows from 92 to 145 nA. ``ready`` turns the
+   stack off and Xnrelease holds the follower's gate at ground, so nothing is left on the bias
+   node but its leakage. The five devices sit in two free stretches of the core's rows, and the
+   drawn core grew from 17,246 to 17,318 µm². Attempt 1 (not adopted): Xnlimit at six times the W/L put the node
+   11, 29 and 49 mV up, the first clock periods after hand-over at fast_hot were 50 ns, and the
+   100 µs ramp there ended at 1.4383 V. Attempt 2 is the fix.
+
+   The startup bench now also starts an unpowered chip at every corner (``cold``), and its
+   figure counts in the startup row. With the fix, ``ready`` rises once, at 41.3, 112.4 and
+   27.2 µs at typical, slow_cold and fast_hot, with the bias node at 0.461, 0.529 and 0.382 V. The
+   output ends at 1.5029, 1.4381 and 1.5116 V and stays at or above 1.4393, 1.3591 and 1.3469 V
+   once ``ready`` has risen, which a new row, startup_cold_low, holds above 1.2 V, over the
+   brown-out level of every corner (single startup benches, extracted core, 2026-12-23). Every
+   figure of the three runs held within 0.1 mV at half the step. In the cold run at slow_cold the
+   node falls by 8.5 mV at hand-over, which it does not in the ramps from an operating point, and
+   code 11 runs at 2.7 MHz for its first cycles against 3.5 MHz in the ramps.
+
 Sequencer logic
 ---------------
 

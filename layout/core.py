@@ -31,11 +31,11 @@ MET4 = (71, 20)
 CAPM = (89, 44)
 PIN = {MET3: (70, 16), MET4: (71, 16)}
 
-PORTS = "vout vss ibias c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 inp inn fire clk".split()
+PORTS = "vout vss ibias ready c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 inp inn fire clk".split()
 SIDE_PORTS = {"inn"}
 BLOCKS = {
     "comparator": "vout vss clk inp inn fire",
-    "oscillator": "vout vss ibias c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 clk",
+    "oscillator": "vout vss ibias ready c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 clk",
 }
 
 # Transistor rows
@@ -67,10 +67,12 @@ ROWS = [
            " Xnmidbias",
            "@axis Xclk1n Xclk2n Xclkkn Xsrq1n Xsrq2n Xsrn2n Xsrn1n Xdummyn Xaoin1 Xaoin2 Xaoin3 Xdrvn"]),
     ("p", ["Xpidlea1 Xpidleb1 Xpidlea2 Xpidleb2 Xpidlea3 Xpidleb3 Xpm0inv Xpmid",
+           "Xpprecharge1 Xpprecharge2",
            "@axis Xresett Xclk1p Xclk2p Xclkkp Xsrq1p Xsrq2p Xsrn2p Xsrn1p Xdummyp Xaoip1 Xaoip2"
            " Xaoip3 Xdrvp"]),
     ("n", ["Xnhold6 Xncinv6 Xnhold5 Xncinv5 Xnhold4 Xncinv4 Xnhold0 Xncinv0 Xnhold1 Xncinv1"
            " Xnhold2 Xncinv2 Xnhold3 Xncinv3 dummy Xnkdiode dummy",
+           "Xnrelease Xnfollower Xnlimit Xnlimit Xnlimit Xnlimit Xnlimit",
            "@mirror dummy Xcanceln Xinn ~Xinn Xinp ~Xinp ~Xcancelp dummy"]),
     ("p", ["Xpcinv6 Xpcinv5 Xpcinv4 Xpcinv0 Xpcinv1 Xpcinv2 Xpcinv3 dummy Xpref Xpnref Xpdump"
            " dummy",

@@ -12,6 +12,7 @@ from waveforms import (  # noqa: E402
     converter_figures,
     crossings,
     extremes,
+    handover_figures,
     low_half_fires,
     mean,
     read_table,
@@ -147,3 +148,41 @@ class ReadTable(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def startup_like(ready_pulses=((10.05e-6, 30.05e-6),), dip=(40e-6, 1.2)):
+    """Synthetic start-up on a 0.1 us grid: ready high over each pulse, the output at 1.5 V but for
+    one dip, and the bias node rising by 10 mV a microsecond from 0 V."""
+    columns = {"time": [], "v(ready)": [], "v(vout)": [], "v(ibias)": []}
+    for index in range(601):
+        time = index * 0.1e-6
+        ready = VOUT if any(start <= time < stop for start, stop in ready_pulses) else 0.0
+        output = dip[1] if abs(time - dip[0]) < 0.05e-6 else VOUT
+        for name, value in zip(columns, (time, ready, output, 1e4 * time)):
+            columns[name].append(value)
+    return Waveforms(columns)
+
+
+class Handover(unittest.TestCase):
+    def test_known_run(self):
+        print("handover: first rise, count, dip after it and bias then")
+        figures = handover_figures(startup_like(ready_pulses=((10.05e-6, 20.05e-6), (35.05e-6, 60.05e-6))))
+        self.assertAlmostEqual(figures["handover_s"], 10.05e-6, delta=0.01e-6)
+        self.assertEqual(figures["ready_rises"], 2)
+        self.assertAlmostEqual(figures["vout_low_after_ready_v"], 1.2, places=6)
+        self.assertAlmostEqual(figures["bias_at_ready_v"], 0.1005, delta=0.0001)
+
+    def test_dip_before_ready_is_not_counted(self):
+        figures = handover_figures(startup_like(ready_pulses=((45.05e-6, 60.05e-6),), dip=(40e-6, 1.2)))
+        self.assertAlmostEqual(figures["vout_low_after_ready_v"], VOUT, places=6)
+        self.assertAlmostEqual(figures["bias_at_ready_v"], 0.4505, delta=0.0001)
+
+    def test_ready_that_never_rises_fails(self):
+        with self.assertRaises(WaveformError):
+            handover_figures(startup_like(ready_pulses=()))
+
+    def test_missing_bias_column_fails(self):
+        waves = startup_like()
+        del waves.columns["v(ibias)"]
+        with self.assertRaises(WaveformError):
+            handover_figures(waves)

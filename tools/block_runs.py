@@ -383,7 +383,10 @@ xbufm2 t2 0 0 vselect vselect m2 sky130_fd_sc_hd__buf_2
 xbufm1 t1 0 0 vselect vselect m1 sky130_fd_sc_hd__buf_2
 xbufm0 t0 0 0 vselect vselect m0 sky130_fd_sc_hd__buf_2
 
-xosc vout 0 ibias c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 clk oscillator
+* Ready high, as once the output is up, from the power stage's output inverter
+rready vlogic ready 10k
+
+xosc vout 0 ibias ready c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 clk oscillator
 
 * Clock loads
 * 30 fF stands for the comparator's clock gates (estimated load).

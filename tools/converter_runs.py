@@ -8,8 +8,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import (WaveformError, code_range, converter_figures, cycle_starts, extremes, integral,
-                       low_half_fires, mean, read_table)  # noqa: E402
+from waveforms import (WaveformError, code_range, converter_figures, cycle_starts, extremes, handover_figures,
+                       integral, low_half_fires, mean, read_table)  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -128,21 +128,23 @@ xdut vin vout 0 vref ibias trim3 trim2 trim1 trim0 floor3 floor2 floor1 floor0 r
 """
 
 
-def transient(max_step, limit, cycles=None, arm="v(xdut.g1) > 2", table="run.txt"):
+def transient(max_step, limit, cycles=None, arm="v(xdut.g1) > 2", table="run.txt", cold=False, probes=PROBES):
     """Control block that runs the transient and writes the probes to a table.
 
     With cycles, the run stops once S1's gate has fallen that many times after the arm
     condition first held, so that no run simulates a margin of time past its last cycle.
     The gate swings between ground and vin, and vin is at least 2.7 V once cycles run.
+    A cold run starts every node at 0 V, as an unpowered chip does, with no operating point.
     """
-    probes = " ".join(PROBES)
+    probes = " ".join(probes)
+    start = " uic" if cold else ""
     lines = [".control", f"save {probes}"]
     if cycles is not None:
-        lines += [f"stop when {arm}", f"tran {max_step * STEP_SCALE:.4g} {limit:.5g}",
+        lines += [f"stop when {arm}", f"tran {max_step * STEP_SCALE:.4g} {limit:.5g}{start}",
                   f"repeat {cycles}", "delete all", "stop when v(xdut.g1) < 1", "resume",
                   "delete all", "stop when v(xdut.g1) > 2", "resume", "end"]
     else:
-        lines.append(f"tran {max_step * STEP_SCALE:.4g} {limit:.5g}")
+        lines.append(f"tran {max_step * STEP_SCALE:.4g} {limit:.5g}{start}")
     lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {table} {probes}", ".endc", ".end", ""]
     return "\n" + "\n".join(lines)
 
@@ -302,19 +304,23 @@ iload vout 0 pwl(0 {light} {step_at:.5g} {light} {step_at + edge:.5g} {heavy})
     }
 
 
-def startup_run(name, vin, temp, ramp, load_ohm, initial, settle_cycles, measured_cycles, max_step=50e-9,
-                limit=400e-6):
-    """Ramp vin from zero into a resistive load and measure counted cycles after hand-over.
+def startup_run(name, vin, temp, ramp, load, initial, settle_cycles, measured_cycles, max_step=50e-9,
+                limit=400e-6, cold=False):
+    """Ramp vin from zero into a load and measure counted cycles after hand-over.
 
-    The run stops once S1's gate has fallen the counted number of times after ready rose.
+    load is the load's netlist line on vout. The run stops once S1's gate has fallen the
+    counted number of times after ready first rose, and reports the lowest output from then on
+    and the bias node at that rise. A cold run starts from an unpowered chip, every node at 0 V
+    with the bias current flowing from the first instant.
     """
     header, netlist, folder = settings()
     top = top_netlist(folder)
+    probes = PROBES + ("v(ibias)",)
     text = preamble(header, netlist, top, temp, 8, 0) + f"""
 vbattery battery 0 pwl(0 0 {ramp:.5g} {vin})
-rload vout 0 {load_ohm}
+{load}
 {initial}
-""" + transient(max_step, limit, settle_cycles + measured_cycles, arm="v(ready) > 0.75")
+""" + transient(max_step, limit, settle_cycles + measured_cycles, arm="v(ready) > 0.75", cold=cold, probes=probes)
     waves, seconds = run_ngspice(folder, name, text)
     output = waves["v(vout)"]
     starts = cycle_starts(waves)
@@ -322,12 +328,17 @@ rload vout 0 {load_ohm}
     if len(starts) < last:
         raise RunError(f"{name}: {len(starts)} cycles after the ramp, fewer than {last}")
     start, end = starts[settle_cycles - 1], starts[last - 1]
-    time = waves.time
-    handover = [instant for instant, level in zip(time, waves["v(ready)"]) if level > 0.75]
+    try:
+        handover = handover_figures(waves)
+    except WaveformError as error:
+        raise RunError(f"{name}: {error}") from error
     return {
-        "vout_end_v": mean(time, output, start, end),
+        "vout_end_v": mean(waves.time, output, start, end),
         "vout_peak_v": max(output),
-        "handover_us": 1e6 * handover[0],
+        "handover_us": 1e6 * handover["handover_s"],
+        "ready_rises": handover["ready_rises"],
+        "vout_low_after_ready_v": handover["vout_low_after_ready_v"],
+        "bias_at_ready_v": handover["bias_at_ready_v"],
         "low_half_fires": low_half_fires(waves, start, end),
         "cpu_s": seconds,
     }

@@ -10,9 +10,9 @@ OUTPUT = os.path.join(ROOT, "circuits", "core.spice")
 BLOCKS = ("comparator", "oscillator")
 WIRE_LOADS = "* Wire loads"
 
-CORE = """.subckt core vout vss ibias c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 inp inn fire clk
+CORE = """.subckt core vout vss ibias ready c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 inp inn fire clk
 Xcomparator vout vss clk inp inn fire comparator
-Xoscillator vout vss ibias c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 clk oscillator
+Xoscillator vout vss ibias ready c6 c5 c4 c3 c2 c1 c0 m3 m2 m1 m0 clk oscillator
 .ends core
 """
 

@@ -59,15 +59,15 @@ def ripple_plot(runs, out):
 
 
 def startup_plot(runs, out):
-    """Vin and vout on the 10 us ramp at each corner."""
+    """Vin and vout on the 10 us ramp from an unpowered chip at each corner."""
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        waves = table(runs, "startup", corner, "ramp10us_on")
+        waves = table(runs, "startup", corner, "cold")
         axis.plot(microseconds(waves.time), waves["v(vout)"], color=COLOURS[corner], lw=1, label=f"vout, {corner}")
     axis.plot(microseconds(waves.time), waves["v(battery)"], color="grey", lw=1, ls="--", label="vin, fast_hot")
     axis.set_xlabel("time (µs)")
     axis.set_ylabel("V")
-    axis.set_title("Start-up, 10 µs Vin ramp, 75 kΩ load", fontsize=9)
+    axis.set_title("Start-up from an unpowered chip, 10 µs Vin ramp, 20 µA load", fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     save(figure, out, "startup")

@@ -24,6 +24,7 @@ RUNS = (
     ("step", "typical", None),
     ("startup", "typical", None),
     ("startup", "slow_cold", None),
+    ("startup", "fast_hot", None),
 )
 
 # Allowed movement when the maximum step is halved: output levels and efficiencies

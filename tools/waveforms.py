@@ -196,3 +196,19 @@ def converter_figures(waves, settle_cycles, measured_cycles, load, battery="v(ba
         "cycle_rate_hz": measured_cycles / (stop - start),
         "window_s": stop - start,
     }
+
+
+def handover_figures(waves, ready="v(ready)", output="v(vout)", bias="v(ibias)", level=0.75):
+    """First rise of ready, how often it rose, the lowest output from then on and the bias node then."""
+    time = waves.time
+    rises = crossings(time, waves[ready], level, 1)
+    if not rises:
+        raise WaveformError("ready never rose")
+    first = rises[0]
+    lowest, _ = extremes(time, waves[output], first, time[-1])
+    return {
+        "handover_s": first,
+        "ready_rises": len(rises),
+        "vout_low_after_ready_v": lowest,
+        "bias_at_ready_v": value_at(time, waves[bias], first),
+    }

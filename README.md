@@ -28,8 +28,8 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 and ended SIGNOFF PASS on each. The converter's figures are simulated with the comparator and
 oscillator drawn as one core and extracted (see Layout), and the other blocks on their
 schematics: transistors with junction areas and estimated wire loads on every net. Each whole-converter run
-starts regulated, stops on its last counted switching cycle, and counts only with no fire in the
-clock's low half. Unmet rows stand in signoff/pending with their reasons, and the datasheet
+but the start-up ramps starts regulated, every run stops on its last counted switching cycle, and
+a run counts only with no fire in the clock's low half. Unmet rows stand in signoff/pending with their reasons, and the datasheet
 (doc/datasheet.rst) lists every row at every corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
