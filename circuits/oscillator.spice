@@ -17,7 +17,7 @@ Xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 Xpprecharge1 prechargemid ready vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * as Xpprecharge1
 Xpprecharge2 precharge ready prechargemid vout sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 16 L 4: W/L eight times Xnbias's, so the follower stops 4, 18 and 35 mV above the bias node's operating point at slow_cold, typical and fast_hot (scratch runs, vout 1.4 V, ready held low); W 12 gave 11, 29 and 49 mV, and the first clock periods after hand-over at fast_hot were 50 ns
+* W 16 L 4: W/L eight times Xnbias's, so the follower stops 4, 18 and 35 mV above the bias node's operating point at slow_cold, typical and fast_hot (scratch runs, vout 1.4 V, ready held low); a narrower device puts the node higher, and the clock then runs faster for its first periods after hand-over
 Xnlimit precharge ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * W 0.42 L 2: about 5 uA at Vgs 1.1 V (DC sweep), which charges the 4 pF to 0.5 V in under 1 us
 Xnfollower vout precharge ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
