@@ -25,15 +25,15 @@ Xnfollower vout precharge ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0
 Xnrelease precharge ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Code-scaled reference
-* W 1 L 8: one unit, 2.5 nA at every code, 2.5 nA/um at Vgs 0.41 V (nfet_01v8 typical table, L 4)
-Xnref pk ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 4 L 8: as Xnbias, 10 nA at every code into the four reference diodes, wide so that the select bits' mismatch counts for less in the ratios (ratios bench, 40 samples)
+Xnref pk ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * First mirror bit
 * Switch it at both drain and source. A source switch alone lets the branch
 * tail on for microseconds while its source node charges, and a drain switch
 * alone brings the drain up from ground and pulls pk down at turn-on.
-* W 1.08 L 8: one unit and 8%, which holds code 11 above 3 MHz at fast_hot with the wire loads (3.25 MHz, oscillator bench), 8 um2 per unit for about 3% mismatch at gm/ID 25 (nfet_01v8 typical table, L 4)
-Xnbit0 mbit0 ibias sbit0 vss sky130_fd_pr__nfet_01v8 w=1.08 l=8 nf=1 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
+* W 4.32 L 8: Xnref and 8%, which holds code 11 above 3 MHz at every corner and mismatch sample, 35 um2 (nfet_01v8 typical table, L 4)
+Xnbit0 mbit0 ibias sbit0 vss sky130_fd_pr__nfet_01v8 w=4.32 l=8 nf=1 ad=1.253 as=1.253 pd=9.22 ps=9.22
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
 Xndrain0 pk m0 mbit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
@@ -44,14 +44,17 @@ Xnsource0 sbit0 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 * voltage instead of stopping. Their drains then barely move when a bit
 * changes side, so neither the reference nor the bias gate gets a kick.
 * Below code 8, m0 opens their sources too, and they draw nothing.
-* W 0.5 L 2 lvt: as the reference diode, Vsg 0.33 V at 5 nA/um (pfet_01v8_lvt typical table, L 2)
-Xpdump dump dump vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W 0.5 L 2 lvt, four units: as the reference diodes, Vsg 0.33 V at 5 nA/um (pfet_01v8_lvt typical table, L 2)
+Xpdump1 dump dump vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpdump2 dump dump vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpdump3 dump dump vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpdump4 dump dump vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpm0inv m0n m0 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 28 pA/um off at fast_hot (nfet_01v8 fast_hot table, L 0.15)
 Xnm0inv m0n m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 2.16 L 8: 2 units of bit 0 (nfet_01v8 typical table, L 4)
-Xnbit1 mbit1 ibias sbit1 vss sky130_fd_pr__nfet_01v8 w=2.16 l=8 nf=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9
+* W 8.4 L 8: 1.94 times bit 0, a little under binary, which takes code 9's ratio from 2.08 to 2.03 at typical (ratios bench, 40 samples)
+Xnbit1 mbit1 ibias sbit1 vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
 Xnsource1 sbit1 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
@@ -66,8 +69,8 @@ Xpidleb1 idle1 m0n idlep1 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1
 Xnidlea1 idle1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 28 pA/um off at fast_hot (nfet_01v8 fast_hot table, L 0.15)
 Xnidleb1 idle1 m0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 4.32 L 8: 4 units of bit 0 (nfet_01v8 typical table, L 4)
-Xnbit2 mbit2 ibias sbit2 vss sky130_fd_pr__nfet_01v8 w=4.32 l=8 nf=1 ad=1.2528 as=1.2528 pd=9.22 ps=9.22
+* W 16.76 L 8: 3.88 times bit 0, a little under binary, as bit 1
+Xnbit2 mbit2 ibias sbit2 vss sky130_fd_pr__nfet_01v8 w=16.76 l=8 nf=1 ad=4.86 as=4.86 pd=34.1 ps=34.1
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
 Xnsource2 sbit2 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
@@ -82,8 +85,8 @@ Xpidleb2 idle2 m0n idlep2 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1
 Xnidlea2 idle2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 28 pA/um off at fast_hot (nfet_01v8 fast_hot table, L 0.15)
 Xnidleb2 idle2 m0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 8.64 L 8: 8 units of bit 0 (nfet_01v8 typical table, L 4)
-Xnbit3 mbit3 ibias sbit3 vss sky130_fd_pr__nfet_01v8 w=8.64 l=8 nf=1 ad=2.5056 as=2.5056 pd=17.86 ps=17.86
+* W 34.56 L 8: 8 units of bit 0 (nfet_01v8 typical table, L 4)
+Xnbit3 mbit3 ibias sbit3 vss sky130_fd_pr__nfet_01v8 w=34.56 l=8 nf=1 ad=10.02 as=10.02 pd=69.7 ps=69.7
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
 Xnsource3 sbit3 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm at Vgs 1.5 V, 954 ohm um (nfet_01v8 typical summary, L 0.15)
@@ -100,9 +103,16 @@ Xnidlea3 idle3 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 Xnidleb3 idle3 m0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Reference diodes
-* W 0.5 L 2 lvt: 2.5 nA at 5 nA/um, Vsg 0.33 V typical and 0.56 V slow_cold, gm/ID 20 (pfet_01v8_lvt tables, L 2)
-Xpref pk pk vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* W 0.5 L 2 lvt: one unit, copies the reference to the discharge side (pfet_01v8_lvt typical table, L 2)
+* W 0.5 L 2 lvt, four units: 2.5 nA each at 5 nA/um, Vsg 0.33 V typical and 0.56 V slow_cold, gm/ID 20 (pfet_01v8_lvt tables, L 2)
+* Four diodes, each its own instance, average their mismatch against the ramp and
+* trigger mirrors. With one, that mismatch moved the adjacent ratios of codes 8 to
+* 11 by 0.06 rms and code 11 from 3.0 to 5.3 MHz over 40 samples. One W 2 diode
+* has other narrow-width behaviour and ran code 11 19% slower at slow_cold.
+Xpref1 pk pk vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpref2 pk pk vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpref3 pk pk vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpref4 pk pk vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W 0.5 L 2 lvt: one diode unit, copies the reference to the discharge side (pfet_01v8_lvt typical table, L 2)
 Xpnref nk pk vout vout sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * W 0.5 L 2: 5 nA/um, Vgs 0.43 V, gm/ID 25 (nfet_01v8 typical table, L 2)
 Xnkdiode nk nk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -124,16 +134,25 @@ Xptop st pk vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 p
 * W 1 L 2: two units, gm/ID 25 at 5 nA/um (nfet_01v8 typical table, L 2)
 Xnbot sb nk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Starve boost from code 5 up
-* The wire loads on the trigger's nodes slow its output swing, which then takes a large share of the short periods, so code 11 fell to 2.2 MHz at fast_hot and code 7 lost its full swing at slow_cold. Tripling the starve current from code 5 up restores both, and codes 0 to 4, where the 1 uA and zero-load runs sit, keep the 5 nA trigger.
-* W 2.5 L 2 lvt: five units beside Xptop (pfet_01v8_lvt typical table, L 2), the fifth for the faster ramp, which with four let code 7 run 2.17 times code 6 at slow_cold
-Xptopboost stboost pk vout vout sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* Starve boost from codes 5 and 6 up
+* The wire loads on the trigger's nodes slow its output swing, which then takes a large share of the short periods, so code 11 fell to 2.2 MHz at fast_hot and code 7 lost its full swing at slow_cold. Raising the starve current from code 5 up restores both, and codes 0 to 4, where the 1 uA and zero-load runs sit, keep the 5 nA trigger.
+* The boost comes in two steps. In one step at code 5 it raised that code's ratio to 2.09, with 0.045 rms over mismatch samples.
+* W 1.8 L 2 lvt: 3.6 units beside Xptop, from code 5 (pfet_01v8_lvt typical table, L 2)
+Xptopboost stboost pk vout vout sky130_fd_pr__pfet_01v8_lvt w=1.8 l=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 * L 0.35: on for c2 low, off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpboost st c2 stboost vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 2.5 L 2: five units beside Xnbot (nfet_01v8 typical table, L 2), as Xptopboost
-Xnbotboost sbboost nk vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* W 1.7 L 2 lvt: 3.4 units from code 6; with less, code 7 ran 2.18 times code 6 at slow_cold (oscillator bench)
+Xptopboost2 stboost2 pk vout vout sky130_fd_pr__pfet_01v8_lvt w=1.7 l=2 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+* L 0.35: on for c1 low, as Xpboost
+Xpboost2 st c1 stboost2 vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 1.8 L 2: beside Xnbot from code 5, as Xptopboost (nfet_01v8 typical table, L 2)
+Xnbotboost sbboost nk vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=2 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), on for c2 low
 Xnboost sb cn2 sbboost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 1.7 L 2: beside Xnbot from code 6, as Xptopboost2
+Xnbotboost2 sbboost2 nk vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=2 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+* minimum, on for c1 low, as Xnboost
+Xnboost2 sb cn1 sbboost2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Trigger inputs and hysteresis
 * small input, little ramp load, Vth between 0.70 V at L 0.15 and 0.96 V at L 0.5 (pfet_01v8 typical summary)
@@ -245,8 +264,8 @@ Xpcinv4 cn4 c4 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as
 Xncinv4 cn4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt: Vth 0.63 V at slow_cold (nfet_01v8_lvt slow_cold summary, L 0.15) stays on at mid-ramp
 Xncon4 ramp c4 ctop4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
-Xpcon4 ramp cn4 ctop4 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lvt L 0.35: stays on at mid-ramp at slow_cold and vout 1.15 V, where at L 0.5 these large bits hung off the ramp and code 0 swung small (crossings, ss -40 C, 1.15 V)
+Xpcon4 ramp cn4 ctop4 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold4 ctop4 cn4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 16 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
@@ -272,8 +291,8 @@ Xpcinv5 cn5 c5 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as
 Xncinv5 cn5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt: Vth 0.63 V at slow_cold (nfet_01v8_lvt slow_cold summary, L 0.15) stays on at mid-ramp
 Xncon5 ramp c5 ctop5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
-Xpcon5 ramp cn5 ctop5 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lvt L 0.35: stays on at mid-ramp at slow_cold and vout 1.15 V, where at L 0.5 these large bits hung off the ramp and code 0 swung small (crossings, ss -40 C, 1.15 V)
+Xpcon5 ramp cn5 ctop5 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold5 ctop5 cn5 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 32 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
@@ -315,8 +334,8 @@ Xpcinv6 cn6 c6 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as
 Xncinv6 cn6 c6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt: Vth 0.63 V at slow_cold (nfet_01v8_lvt slow_cold summary, L 0.15) stays on at mid-ramp
 Xncon6 ramp c6 ctop6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
-Xpcon6 ramp cn6 ctop6 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lvt L 0.35: stays on at mid-ramp at slow_cold and vout 1.15 V, where at L 0.5 these large bits hung off the ramp and code 0 swung small (crossings, ss -40 C, 1.15 V)
+Xpcon6 ramp cn6 ctop6 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
 Xnhold6 ctop6 cn6 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 64 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
@@ -396,15 +415,15 @@ Cw_c5 c5 vss 10.2f
 Cw_c4 c4 vss 10.2f
 Cw_c3 c3 vss 10.2f
 Cw_c2 c2 vss 10.4f
-Cw_c1 c1 vss 10.2f
+Cw_c1 c1 vss 10.4f
 Cw_c0 c0 vss 10.2f
 Cw_m3 m3 vss 10.2f
 Cw_m2 m2 vss 10.2f
 Cw_m1 m1 vss 10.2f
 Cw_m0 m0 vss 11.0f
-Cw_pk pk vss 2.8f
-Cw_nk nk vss 1.8f
-Cw_dump dump vss 1.6f
+Cw_pk pk vss 4.2f
+Cw_nk nk vss 2.0f
+Cw_dump dump vss 2.8f
 Cw_m0n m0n vss 2.2f
 Cw_mbit0 mbit0 vss 1.0f
 Cw_sbit0 sbit0 vss 1.0f
@@ -427,6 +446,8 @@ Cw_st st vss 1.2f
 Cw_sb sb vss 1.2f
 Cw_stboost stboost vss 1.0f
 Cw_sbboost sbboost vss 1.0f
+Cw_stboost2 stboost2 vss 1.0f
+Cw_sbboost2 sbboost2 vss 1.0f
 Cw_y y vss 1.2f
 Cw_x x vss 1.2f
 Cw_yd yd vss 1.0f
@@ -437,7 +458,7 @@ Cw_b b vss 1.4f
 Cw_vmid vmid vss 2.8f
 Cw_vmsrc vmsrc vss 1.0f
 Cw_cn0 cn0 vss 1.4f
-Cw_cn1 cn1 vss 1.4f
+Cw_cn1 cn1 vss 1.6f
 Cw_cn2 cn2 vss 1.6f
 Cw_cn3 cn3 vss 1.4f
 Cw_cn4 cn4 vss 1.4f

@@ -808,7 +808,8 @@ Step halving
 ------------
 
 ``make step-check`` runs each whole-converter bench at its own maximum step and again at half
-of it, at typical and slow_cold (the regulation bench at Vin 3.0 V), and compares every figure
+of it, at typical and slow_cold (the regulation bench at Vin 3.0 V) and start-up also at
+fast_hot, and compares every figure
 (tools/step_check.py, its report in build/step_check). The table gives its run of 2026-12-23 on
 the schematic blocks, when the 1 µA runs and the load step still used 20 ns. They now use
 10 ns, and the table shows that the 20 ns figures already held against 10 ns within 0.03 mV and
@@ -886,6 +887,15 @@ slow_cold (within 0.02 mV), and the regulation bench at slow_cold (1.50128 to 1.
 66.524 to 66.36% at 20 µA, 1.50335 to 1.50333 V and 62.899 to 62.819% at 1 µA). No run counted
 a fire in the clock's low half, and the check reported no figure past its bound
 (``build/step_check/report.txt``).
+
+After the bias precharge and the cold start-up run came in, ``make step-check`` ran on commit
+45bd237 (clone, 2026-12-24), with start-up at fast_hot too. Every figure held: the converter at
+typical and slow_cold (outputs within 0.01 mV, efficiencies within 0.20 points), the regulation
+bench at Vin 3.0 V (1.50612 V at both steps and 64.44 to 64.23% at 20 µA, 1.50425 to 1.50424 V
+and 62.35 to 62.20% at 1 µA at typical, and within 0.08 mV and 0.15 points at slow_cold),
+quiescent (50.117 to 50.127 nA), the load step (1.04032 to 1.03974 V at floor 0, 1.41578 to
+1.41603 V at floor 8) and start-up at every corner within 0.04 mV, the cold run's output and
+bias node included. No run counted a fire in the clock's low half.
 
 Crossings
 ---------

@@ -61,7 +61,7 @@ BLOCKS = {
 COMPARATOR_AXIS = 76
 ROWS = [
     ("n", ["dummy Xnbit3 Xnbit2 Xnbit3 Xnbias Xnbit1 Xnbit0 Xnbias Xnbit3 Xnbit2 Xnbit3 dummy"]),
-    ("n", ["dummy Xnbit3 Xnbit2 Xnbit3 Xnbias Xnref Xnbit1 Xnbias Xnbit3 Xnbit2 Xnbit3 dummy"]),
+    ("n", ["dummy Xnbit3 Xnbit2 Xnbit3 dummy Xnref Xnbit1 dummy Xnbit3 Xnbit2 Xnbit3 dummy"]),
     ("n", ["Xndrain0 Xnsource0 Xnsource1 Xnsteer1 Xndump1 Xnidlea1 Xnidleb1 Xnsource2 Xnsteer2"
            " Xndump2 Xnidlea2 Xnidleb2 Xnsource3 Xnsteer3 Xndump3 Xnidlea3 Xnidleb3 Xnm0inv Xnmid"
            " Xnmidbias",
@@ -74,14 +74,14 @@ ROWS = [
            " Xnhold2 Xncinv2 Xnhold3 Xncinv3 dummy Xnkdiode dummy",
            "Xnrelease Xnfollower Xnlimit Xnlimit Xnlimit Xnlimit Xnlimit",
            "@mirror dummy Xcanceln Xinn ~Xinn Xinp ~Xinp ~Xcancelp dummy"]),
-    ("p", ["Xpcinv6 Xpcinv5 Xpcinv4 Xpcinv0 Xpcinv1 Xpcinv2 Xpcinv3 dummy Xpref Xpnref Xpdump"
-           " dummy",
+    ("p", ["Xpcinv6 Xpcinv5 Xpcinv4 Xpcinv0 Xpcinv1 Xpcinv2 Xpcinv3 dummy Xpref1 Xpref2 Xpnref Xpref3"
+           " Xpref4 Xpdump1 Xpdump2 Xpdump3 Xpdump4 dummy",
            "@mirror Xinvbp Xresetdb Xresetob Xlatchpb ~Xlatchpa ~Xresetoa ~Xresetda ~Xinvap"]),
     ("n", ["Xncon6 ~Xncon5 Xncon4 ~Xncon0 Xncon1 ~Xncon2 Xncon3 ~Xnramp ~Xndir | Xnin1 Xnin2 Xnfb"
-           " Xninv1 Xndrop Xnbot Xnboost Xnbotboost Xninv2 Xninv4",
+           " Xninv1 Xndrop Xnbot Xnboost Xnbotboost Xnboost2 Xnbotboost2 Xninv2 Xninv4",
            "@mirror Xinvbn Xtail Xlatchnb ~Xlatchna ~Xtail ~Xinvan"], "flipped"),
     ("p", ["Xpcon6 ~Xpcon5 Xpcon4 ~Xpcon0 Xpcon1 ~Xpcon2 Xpcon3 ~Xpramp ~Xpdir | Xpin1 Xpin2 Xpfb"
-           " Xpinv1 Xpdrop Xptop Xpboost Xptopboost Xpinv2 Xpinv4"]),
+           " Xpinv1 Xpdrop Xptop Xpboost Xptopboost Xpboost2 Xptopboost2 Xpinv2 Xpinv4"]),
 ]
 
 # Mirrored routing
@@ -127,7 +127,7 @@ PIN_OFFSET = 0.56
 PRIORITY = ["tail", "dinn", "dinp", "outb", "outa", "clkb", "decb", "deca", ("outb", "cross"),
             ("outa", "cross"), "inp", "inn", "sch", "st", "sb", "a", "x", "y", "ctop0", "ctop1", "ctop2",
             "ctop3"]
-GUARDED = {"inp", "inn", "sch", "a", "st", "sb", "stboost", "sbboost"}
+GUARDED = {"inp", "inn", "sch", "a", "st", "sb", "stboost", "sbboost", "stboost2", "sbboost2"}
 TRACK_PITCH = 0.63
 SPINE_PITCH = 1.0
 LINE_PITCH = 1.0
