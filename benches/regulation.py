@@ -8,10 +8,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, ROOT)
 from converter_runs import RunError, converter_run, log  # noqa: E402
-from trim import LOAD_A, TEMP_C, VIN_V, TrimError, search  # noqa: E402
+from trim import LOAD_A, TARGET_V, TEMP_C, VIN_V, TrimError, search  # noqa: E402
 
 HEAVY = 20e-6
 LIGHT = 1e-6
+
+# Nominal output step of one trim code, and the centre code
+TRIM_STEP = 0.006
+CENTRE_CODE = 8
 
 
 def main():
@@ -21,10 +25,13 @@ def main():
     cpu = 0.0
 
     # Search the trim at the tester's conditions, over 3 cycles a trial
+    # Start each trial near the level that its code settles at. From 1.5 V the output had not
+    # climbed to code 12's level within the trial at fast_hot, and read below code 10's.
     def measure(code):
         nonlocal low_half, cpu
+        start = TARGET_V * (1 + TRIM_STEP * (code - CENTRE_CODE))
         figures = converter_run(f"trim{code}", vin=VIN_V, temp=TEMP_C, load=LOAD_A, trim=code,
-                                settle_cycles=1, measured_cycles=3)
+                                settle_cycles=1, measured_cycles=3, start_v=start)
         low_half += figures["low_half_fires"]
         cpu += figures["cpu_s"]
         log(f"regulation: trim code {code} gives {figures['vout_v']:.4f} V")

@@ -376,6 +376,81 @@ Code 0 small swing at 1.15 V
    core). The other six crossing corners give code 11 at 3.50 to 4.43 MHz and ratios 1.673 to
    2.162, with 3.50 MHz at ff 85 °C with res and cap high (3.47 MHz before).
 
+Ratios rested on one mismatch draw
+   The bias precharge (see Hand-over before the bias node was up) added five devices ahead of
+   the rest of the oscillator, which changed the kit's fixed-seed mismatch draw of every device
+   after them. The sign-off run of commit e98fc31 then missed ratio_max: the code 10 ratio of
+   sample 12 was 2.216, and 2 of the 20 samples were over 2.2. Over 40 samples the oscillator as
+   it stood before the precharge reached 2.224 (sample 30, ratios bench, typical, schematic), so
+   its earlier pass rested on its draw. The means of the ratios at codes 5 and 8 to 11 were 2.04
+   to 2.11, with 0.042 to 0.065 rms.
+
+   Scratch runs over 40 samples, each changing one group, found the sources (ratios bench,
+   typical, schematic, 2026-12-24):
+
+   * The select bits and Xnref at four times the area (W 2, L 16 a unit) took code 8's spread
+     from 0.065 to 0.042 rms and left codes 10 and 11 at 0.058 and 0.056.
+   * The pk mirror (Xpref, Xpnref, Xpramp, Xptop, Xptopboost, Xpdump) at four times the area took
+     codes 8 to 11 to 0.025 to 0.033 rms, but code 11 fell by a fifth, to 3.04 MHz in its lowest
+     sample.
+   * One W 2 reference diode with four times the pk current gave codes 8 to 11 0.031 to 0.033 rms,
+     but code 11 ran 19% slower at slow_cold, since a W 0.5 diode and a W 2 one differ in their
+     narrow-width threshold.
+   * Moving the whole starve boost to code 6 only moved code 5's jump there (code 6 ratio up to
+     2.253).
+
+   Fix: four W 0.5 reference diodes and four dump diodes, each its own instance, with Xnref at W 4
+   and the select bits four times wider, so that each diode carries what the one did. Bits 1 and 2
+   sit 3% under binary, which brings the code 9 and 10 ratios in. The starve boost comes in two
+   steps, W 1.8 from code 5 and W 1.7 from code 6, whose sum is larger than the old W 2.5 because
+   with W 2.5 split, code 7 ran 2.18 to 2.24 times code 6 at slow_cold. Over 40 samples the ratios
+   lie within 1.724 to 2.087 and code 11 runs at 3.69 to 5.85 MHz, and the largest mean ratio is
+   2.04 with at most 0.035 rms (ratios bench, typical, schematic, ``--samples 40``).
+
+   The bench at ss, −40 °C and vout 1.15 V then gave code 0 its small swing again (code 1 ratio
+   0.365), and the small swing came and went with changes that do not touch code 0 (ratios of
+   0.56 to 1.10 over four variants). The PMOS gates of capacitor bits 4 to 6 at L 0.35 give the
+   ramp a lower resistance to its largest bits at mid-swing, and code 1 then runs 1.551 times
+   code 0 there. A larger base capacitor (W 1.4), tried for more margin on the code 7 ratio,
+   brought the small swing back (0.694) and was not adopted, so that mode stays close at this
+   crossing.
+
+   The oscillator bench gives the following (schematic, 2026-12-24), with the figures before the
+   change in parentheses. No runt was counted.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Oscillator bench
+        - typical
+        - slow_cold
+        - fast_hot
+      * - Code 11 (MHz)
+        - 4.83 (4.13)
+        - 4.90 (4.08)
+        - 4.42 (3.83)
+      * - Adjacent ratios
+        - 1.756 to 2.043
+        - 1.752 to 2.171
+        - 1.760 to 2.065
+      * - Code 0 (kHz)
+        - 3.54 (2.78)
+        - 3.85 (2.93)
+        - 2.99 (2.55)
+      * - Code 0 supply (nA)
+        - 25.9 (14.7)
+        - 27.1 (14.3)
+        - 31.3 (20.1)
+
+   The crossing corners' ratios bench gives code 11 at 4.03 to 5.29 MHz and ratios 1.551 to
+   2.1965, the highest at ff, 85 °C with res and cap high, where it was 2.178 before (``signoff sim
+   crossings/crossings.toml ratios``, schematic, 2026-12-24). The offset and divider columns were
+   not rerun, as neither block changed. The drawn core passes DRC and LVS, with core_decided at
+   3.83, 3.54 and 3.67 MHz at typical, slow_cold and fast_hot and no short clock period at codes 5
+   to 7 (``signoff run signoff/core.toml``), and its area is 17,593 µm². The oscillator draws about
+   11 nA more at code 0 and 300 nA more at code 11, which the whole-converter figures of the
+   sign-off run include.
+
 Comparator and divider
 ----------------------
 
@@ -678,6 +753,15 @@ Zero load comes in single pulses
    At zero load the output droops for 600 to 700 µs between single cycles at code 0 or 1, and the
    input current is averaged over whole intervals between the starts of two bursts of cycles, not
    over a number of cycles.
+
+Trim trials read an unsettled output
+   Each trial of the regulation bench's trim search runs one settling and three measured cycles
+   from an ``.ic`` of 1.5 V. After the oscillator's ratio change the trials at fast_hot read
+   1.4986 V at code 8, 1.5201 V at code 10 and 1.5189 V at code 12, so the search's order check
+   stopped the bench (sign-off run of commit 67034e9): the output had not climbed to code 12's
+   level, about 35 mV up, within the trial. Each trial now starts at 1.5 V plus 0.6% a code from
+   the centre code, the trim's nominal step, and the same search reads 1.4986, 1.5066, 1.5145 and
+   1.5417 V at codes 8, 9, 10 and 12 (regulation bench, fast_hot, Vin 3.0 V, 2026-12-24).
 
 Hand-over before the bias node was up
    Every whole-converter run, the start-up ramps included, started from an operating point, in

@@ -211,10 +211,10 @@ def settings():
 
 
 def converter_run(name, vin, temp, load, trim, settle_cycles, measured_cycles, floor=0, max_step=10e-9,
-                  start_code=None):
+                  start_code=None, start_v=TARGET_V):
     """Run the converter at a steady load and measure it over counted switching cycles.
 
-    The run starts regulated, with the sequencer at the code that the load needs, and lasts
+    The run starts regulated at start_v, with the sequencer at the code that the load needs, and lasts
     long enough for the counted cycles at the plan's charge per cycle with 40% to spare.
     """
     header, netlist, folder = settings()
@@ -228,7 +228,7 @@ vbattery battery 0 {vin}
 iload vout 0 {load}
 
 * Start regulated, with the sequencer at its start code
-.ic v(vout)={TARGET_V} {ramp_start(netlist)}
+.ic v(vout)={start_v:.4f} {ramp_start(netlist)}
 """ + transient(max_step, limit, cycles)
     waves, seconds = run_ngspice(folder, name, text)
     try:
