@@ -93,6 +93,12 @@ xbridge clk 0 0 vlogic vlogic bridge_in sky130_fd_sc_hd__buf_2
 * Start charging from an empty ramp
 .ic v(xosc.ramp)=0
 
+* Gear integration, with the truncation error tolerance at 1 in place of 7:
+* at steps near 1 us the trapezoidal rule rang where the trigger's direction
+* node a switches, and steps of 45 ns there still made false clock edges at
+* low codes.
+.options method=gear trtol=1
+
 .control
 set num_threads=1
 save v(clk) i(vout) v(m2) v(m3)
@@ -102,12 +108,12 @@ let ratio_hi = 0
 
 * Step through the codes
 * Each run skips two clock periods and measures the next two. The step is
-* capped at 1/160 of the expected period because coarser steps moved the
-* low-code frequencies by up to 10%.
+* capped at 1/400 of the expected period: at 1/160 it made false edges at
+* codes 0 and 1.
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   let period_guess = 0.31e-6 * 1.93^(11 - $k)
   let tstop = 7.5 * period_guess
-  let tmax = period_guess / 160
+  let tmax = period_guess / 400
   alterparam code = $k
   reset
   tran $&tmax $&tstop

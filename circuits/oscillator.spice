@@ -183,6 +183,18 @@ Xninv1 a sch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 Xpinv2 b a vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
 Xninv2 b a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Keep the ramp direction a off mid-rail. With a at mid-rail both direction
+* switches pass their nanoampere currents, the ramp stops where the trigger
+* sits at its switching point, and the extracted core stalled for 108 us at
+* code 5 after a quick step from code 5 to 4 and back (1 uA, 3.3 V, typical).
+* The keeper is a minimum switch on b in series with a long device held on,
+* so that b carries no more gate than the switch's. It pulls up only: an
+* NMOS keeper of the same kind held a at 0.47 V against Xpinv1 at vout 1.15 V,
+* ss, -40 C, and code 11 ran at 41 kHz.
+* W 0.42 L 0.35: switch of the keeper, least gate on b
+Xpkeeper a b keepp vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 0.42 L 4: weak, under 1 uA against Xninv1's tens of uA once sch has left mid-rail (pfet_01v8 typical table, L 4)
+Xpkeeplong keepp vss vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * W 3: about 3.7 kohm from 11 kohm um between the L 0.15 and L 0.5 rows (pfet_01v8 typical summary), edge under 1 ns into 45 fF
 Xpinv4 clk b vout vout sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * W 1.5: 640 ohm from 954 ohm um (nfet_01v8 typical summary, L 0.15), edge under 1 ns into 45 fF
@@ -197,8 +209,8 @@ Xnmid vmid vmid vmsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 Xnmidbias vmsrc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Capacitor bank
-* 4.2 fF: with about 17 fF of device parasitics and the 4.8 fF wire load, 1.2 units at codes 7 to 11, which keeps code 7 on its full swing at slow_cold
-Xcbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+* 4.8 fF: with about 17 fF of device parasitics and the 4.8 fF wire load, 1.2 units at codes 7 to 11, which keeps code 7 on its full swing at slow_cold; L 1.5 rather than 1.3 holds the code 7 ratio under 2.2 at ff, 85 C with res and cap high
+Xcbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.5
 * L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv0 cn0 c0 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
@@ -453,8 +465,9 @@ Cw_x x vss 1.2f
 Cw_yd yd vss 1.0f
 Cw_xd xd vss 1.0f
 Cw_sch sch vss 1.8f
-Cw_a a vss 1.8f
-Cw_b b vss 1.4f
+Cw_a a vss 2.2f
+Cw_b b vss 1.8f
+Cw_keepp keepp vss 0.5f
 Cw_vmid vmid vss 2.8f
 Cw_vmsrc vmsrc vss 1.0f
 Cw_cn0 cn0 vss 1.4f

@@ -200,7 +200,7 @@ Low codes broke at slow_cold
 
 Oscillator bench moved with the time step
    Low-code frequencies moved by up to 10% between nearly identical netlists with the step at
-   1/100 of a period. The bench caps the step at 1/160 to 1/400 of the expected period.
+   1/100 of a period. The bench caps the step at 1/200 to 1/400 of the expected period.
 
 Mirror bits lagged code changes
    The L 8 mirror bits were switched at their sources. An opened bit kept conducting for
@@ -449,7 +449,50 @@ Ratios rested on one mismatch draw
    3.83, 3.54 and 3.67 MHz at typical, slow_cold and fast_hot and no short clock period at codes 5
    to 7 (``signoff run signoff/core.toml``), and its area is 17,593 µm². The oscillator draws about
    11 nA more at code 0 and 300 nA more at code 11, which the whole-converter figures of the
-   sign-off run include.
+   sign-off run include. At code 0 that misses the plan's budget of 15 nA for the oscillator at
+   low codes, which stands in signoff/pending with the attempts on it. Xnref and the bits at 3.1
+   times their old width in place of four drew 20.0 nA at code 0, typical, but ran code 11 12 to
+   13% slower (3.58 and 3.60 MHz at typical and slow_cold), and the drawn core's code 11 at
+   fast_hot had only 2% above 3 MHz to give before the change.
+
+Trapezoidal rule rang on the keepers
+   With the trigger's keepers of attempts 2 and 3 (see Oscillator stalled with its direction at
+   mid-rail) the oscillator bench at 1/160 of a period made false edges at typical: code 1 at
+   13.3 kHz and code 2 at 12.2 kHz, ratios 3.72 and 0.92, with attempt 2, and a code 1 ratio of
+   2.29 with attempt 3. With attempt 3 the ratios bench found no fifth falling edge at one code in
+   3 of 40 samples (samples 14, 23 and 34, 2026-12-24). In sample 14 at code 0 a step of 0.48 µs took
+   ``a`` from 1.5 to 0.38 V while ``sch`` was still at 0.43 V, the clock then alternated by ±5 mV
+   from point to point, the trapezoidal rule's ringing, and ``a`` rose again 0.8 µs later, a
+   false clock period. The same sample at 1/800 of a period, or with Gear integration, has no
+   false edge. With the keeper of attempt 4 and Gear, sample 6 of 40 still gave code 2 a false
+   edge at the upper turn (ratios 2.560 and 1.292 at codes 2 and 3): with steps of about 45 ns
+   ``a`` sat near 0.58 V while ``b`` fell to 0.29 V and rose again, and the clock fell for 50 ns.
+   At 1/8000 of a period, or with the truncation error tolerance (``trtol``) at 1 in place of 7,
+   the same run has no false edge and costs about 30% more. The oscillator, ratios and model
+   decks now integrate with Gear at ``trtol=1``, and the oscillator bench's step is 1/400 of a
+   period.
+
+Code 7 ratio at ff, 85 °C with res and cap high
+   With Gear integration the crossing at ff, 85 °C with res and cap high gave the code 7 ratio as
+   2.2105 at 1/400 of a period and 2.2059 at 1/800, against 2.1869 and 2.2026 with the
+   trapezoidal rule, so the 2.1965 that the crossing had read before the keeper was already about
+   2.20 (ratios bench, scratch copies of the crossing's deck, 2026-12-24). Code 7 runs on the
+   base capacitor alone and code 6 adds bit 0, so the base sets that ratio. Fix: the base
+   capacitor is L 1.5 in place of 1.3 (4.8 fF). A base of L 1.5 gave 2.162 there and L 1.7
+   2.117, with code 11 3% and 5% slower, and at ss, −40 °C and vout 1.15 V both kept code 0's full
+   swing (code 1 ratios 1.663 and 1.652). A base of W 1.4 had brought the small swing back before
+   the keeper (see Ratios rested on one mismatch draw).
+
+   With the keeper, Gear at ``trtol=1`` and the L 1.5 base, the oscillator bench gives code 11 at
+   4.67, 4.70 and 4.29 MHz at typical, slow_cold and fast_hot, ratios 1.750 to 2.045, no runt, and
+   26.7, 26.7 and 31.2 nA at code 0 (schematic, 2026-12-24). The eight crossing corners give code
+   11 at 3.90 to 5.16 MHz and ratios 1.697 to 2.160, the highest at ff, 85 °C with res and cap
+   high (``signoff sim crossings/crossings.toml ratios``, schematic, 2026-12-24); the offset and
+   divider columns were not rerun, as neither block changed. Over 40 samples at typical the ratios
+   lie within 1.712 to 2.090 and code 11 runs at 3.58 to 5.69 MHz (ratios bench, ``--samples
+   40``). The drawn core passes DRC and LVS with core_decided at 3.70, 3.43 and 3.58 MHz and no
+   short clock period at codes 5 to 7 (``signoff run signoff/core.toml``, 2026-12-24), and its
+   area stays 17,665 µm².
 
 Comparator and divider
 ----------------------
@@ -762,6 +805,33 @@ Trim trials read an unsettled output
    level, about 35 mV up, within the trial. Each trial now starts at 1.5 V plus 0.6% a code from
    the centre code, the trim's nominal step, and the same search reads 1.4986, 1.5066, 1.5145 and
    1.5417 V at codes 8, 9, 10 and 12 (regulation bench, fast_hot, Vin 3.0 V, 2026-12-24).
+
+Oscillator stalled with its direction at mid-rail
+   The sign-off run of commit 03ed13a missed the 1 µA output at typical and Vin 3.3 V
+   (1.44051 V) and counted one fire in the clock's low half there. In the 1 µA run the extracted
+   core's clock stopped for 108 µs at code 5 after a quick step from code 5 to 4 and back: the
+   ramp stood at about 0.69 V, the trigger's output ``sch`` at 0.64 V and the direction node ``a``
+   at 0.59 V, where both direction switches pass their nanoampere currents and the ramp has no
+   net current (light-load deck of the regulation bench, extracted core, scratch). The schematic
+   core did not stall in the same run.
+
+   Attempt 1 (not adopted): a keeper on ``a`` gated by ``b``, an inverter with L 1 and L 2,
+   fought Xpinv1 at low codes, and the same run's output fell to 1.08 V. Attempt 2 (not adopted):
+   keepers of W 0.42 L 4 (PMOS) and L 8 (NMOS) ended the stall, with clock periods of at most
+   20.3 µs and the output at or above 1.467 V, but hung 42 fF of gate on ``b``, and code 11 fell
+   from 4.83 to 4.52 MHz at typical (oscillator bench, schematic). Attempt 3 (not adopted): each
+   keeper as a minimum switch on ``b`` in series with the same long device, held on from the
+   rails, gave 4.55 MHz, since the NMOS keeper fights Xpinv1 at each turn. At vout 1.15 V, ss,
+   −40 °C it held ``a`` at 0.47 V while ``sch`` sat at 0 V, and code 11 ran at 41 kHz (crossing
+   ratios run, ss_cold_1v15, 2026-12-24).
+
+   Fix (attempt 4): the PMOS keeper of attempt 3 alone (Xpkeeper, Xpkeeplong), which Xninv1
+   outdrives at every supply. The same light-load deck ends at 1.5017 V with no fire in the
+   clock's low half and no clock gap longer than 28.0 µs, a code 4 period (``signoff sim`` of the
+   deck, extracted core, typical, 2026-12-24). Code 11 runs at 4.79, 4.83 and 4.39 MHz at
+   typical, slow_cold and fast_hot (oscillator bench, schematic), and the drawn core's at 3.78,
+   3.51 and 3.65 MHz (``signoff run signoff/core.toml``, 2026-12-24); the core grew to
+   17,665 µm².
 
 Hand-over before the bias node was up
    Every whole-converter run, the start-up ramps included, started from an operating point, in

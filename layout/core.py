@@ -81,7 +81,7 @@ ROWS = [
            " Xninv1 Xndrop Xnbot Xnboost Xnbotboost Xnboost2 Xnbotboost2 Xninv2 Xninv4",
            "@mirror Xinvbn Xtail Xlatchnb ~Xlatchna ~Xtail ~Xinvan"], "flipped"),
     ("p", ["Xpcon6 ~Xpcon5 Xpcon4 ~Xpcon0 Xpcon1 ~Xpcon2 Xpcon3 ~Xpramp ~Xpdir | Xpin1 Xpin2 Xpfb"
-           " Xpinv1 Xpdrop Xptop Xpboost Xptopboost Xpboost2 Xptopboost2 Xpinv2 Xpinv4"]),
+           " Xpinv1 Xpdrop Xptop Xpboost Xptopboost Xpboost2 Xptopboost2 Xpkeeplong Xpkeeper Xpinv2 Xpinv4"]),
 ]
 
 # Mirrored routing
@@ -106,7 +106,7 @@ BIT_ROWS = ["0 1 1 2 2 2 2 3 3 3 3 3 3 3 3 -", "4", "5", "5", "6", "6", "6", "6"
 BIT_COLUMNS = 16
 DECOUPLING = {"inp": 22.25, "ibias": 22.5}
 SMALL = {"held": 5.0, "heldn": 5.0}
-BASE = ("ramp", 1.3)
+BASE = ("ramp", 1.3, 1.5)
 SEAM = "ramp"
 CAP_GAP = 1.4
 
@@ -472,7 +472,7 @@ class Band:
             drawn[net] = 4 * mim_capacitance(size, size)
         for net, size in SMALL.items():
             drawn[net] = mim_capacitance(size, size)
-        drawn[BASE[0]] = mim_capacitance(BASE[1], BASE[1])
+        drawn[BASE[0]] = mim_capacitance(BASE[1], BASE[2])
         for net, values in capacitors.items():
             assert abs(sum(values) - drawn[net]) <= 0.01 * sum(values), \
                 f"{net}: {drawn[net]:.1f} fF drawn against {sum(values):.1f} fF"
@@ -808,11 +808,11 @@ def main():
     # Draw the base capacitor left of the ground strap, at the end of its ramp track
     # Its lead is a narrow strip, since the plate's metal 3 reaches the strap
     # under it and a lead as wide as the plate gave ramp 0.9 fF there.
-    size = BASE[1]
+    size, height = BASE[1], BASE[2]
     plate_x = strap_vss - 0.45 - 1.0 - size
-    box(MET3, plate_x - 0.3, base_y - size / 2 - 0.3, strap_vss, base_y + size / 2 + 0.3)
-    box(CAPM, plate_x, base_y - size / 2, plate_x + size, base_y + size / 2)
-    box(MET4, plate_x, base_y - size / 2, plate_x + size, base_y + size / 2)
+    box(MET3, plate_x - 0.3, base_y - height / 2 - 0.3, strap_vss, base_y + height / 2 + 0.3)
+    box(CAPM, plate_x, base_y - height / 2, plate_x + size, base_y + height / 2)
+    box(MET4, plate_x, base_y - height / 2, plate_x + size, base_y + height / 2)
     box(MET4, plate_x + size, base_y - 0.2, left - 0.2, base_y + 0.2)
     for cx in (plate_x + 0.4, plate_x + size - 0.4):
         for cy in (base_y - 0.25, base_y + 0.25):

@@ -397,6 +397,12 @@ xbridge clk 0 0 vlogic vlogic bridge_in sky130_fd_sc_hd__buf_2
 * Start the ramp at a third of the rail, near the lower threshold, so the first edge comes within a period
 .ic v(xosc.ramp)={{vsup/3}}
 
+* Gear integration, with the truncation error tolerance at 1 in place of 7:
+* at steps near 1 us the trapezoidal rule rang where the trigger's direction
+* node a switches, and steps of 45 ns there still made false clock edges at
+* low codes.
+.options method=gear trtol=1
+
 .control
 set num_threads=1
 save v(clk) i(vout) i(vselect)
