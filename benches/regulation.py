@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 """ilmcap regulation after trim."""
 
+import fcntl
+import hashlib
+import json
 import os
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, ROOT)
-from converter_runs import RunError, converter_run, log  # noqa: E402
+from converter_runs import STEP_SCALE, RunError, converter_run, log, settings  # noqa: E402
 from trim import LOAD_A, TARGET_V, TEMP_C, VIN_V, TrimError, search  # noqa: E402
 
 HEAVY = 20e-6
@@ -16,6 +19,39 @@ LIGHT = 1e-6
 # Nominal output step of one trim code, and the centre code
 TRIM_STEP = 0.006
 CENTRE_CODE = 8
+
+
+def shared_search(measure, trials):
+    """Run the trim search once for the Vin runs of one corner, and return the code and its trials.
+
+    The search runs at the tester's 27 C and Vin 3.0 V whatever the run's own Vin, so the runs of
+    one corner would repeat the same trials. Their decks differ only in the header's vdd line, which
+    no deck reads. The first run of a corner in this sign-off run searches and leaves the result
+    beside the runs' folders, which each sign-off run empties; the others wait for it and read it.
+    """
+    header, netlist, folder = settings()
+    with open(header) as stream:
+        key_text = "".join(line for line in stream if not line.startswith(("*", ".param vdd=")))
+    with open(netlist) as stream:
+        key_text += stream.read()
+    key_text += f"step scale {STEP_SCALE}"
+    key = hashlib.sha256(key_text.encode()).hexdigest()[:16]
+    path = os.path.join(os.path.dirname(os.path.abspath(folder)), f"trim_search_{key}.json")
+    with open(path + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(path):
+            with open(path) as stream:
+                result = json.load(stream)
+            for trial in result["trials"]:
+                trial["shared"] = True
+                log(f"regulation: trim code {trial['code']} gives {trial['vout_v']:.4f} V "
+                    f"(trial of {result['folder']})")
+            return result["code"], result["trials"]
+        code, _ = search(measure)
+        with open(path + ".part", "w") as stream:
+            json.dump({"code": code, "trials": trials, "folder": os.path.basename(folder)}, stream)
+        os.replace(path + ".part", path)
+        return code, trials
 
 
 def main():
@@ -27,17 +63,20 @@ def main():
     # Search the trim at the tester's conditions, over 3 cycles a trial
     # Start each trial near the level that its code settles at. From 1.5 V the output had not
     # climbed to code 12's level within the trial at fast_hot, and read below code 10's.
+    trials = []
+
     def measure(code):
-        nonlocal low_half, cpu
         start = TARGET_V * (1 + TRIM_STEP * (code - CENTRE_CODE))
         figures = converter_run(f"trim{code}", vin=VIN_V, temp=TEMP_C, load=LOAD_A, trim=code,
                                 settle_cycles=1, measured_cycles=3, start_v=start)
-        low_half += figures["low_half_fires"]
-        cpu += figures["cpu_s"]
+        trials.append({"code": code, "vout_v": figures["vout_v"], "low_half_fires": figures["low_half_fires"],
+                       "cpu_s": figures["cpu_s"]})
         log(f"regulation: trim code {code} gives {figures['vout_v']:.4f} V")
         return figures["vout_v"]
 
-    code, _ = search(measure)
+    code, trials = shared_search(measure, trials)
+    low_half += sum(trial["low_half_fires"] for trial in trials)
+    cpu += sum(trial["cpu_s"] for trial in trials if not trial.get("shared"))
     log(f"regulation: trim code {code} chosen")
 
     # Measure at the corner's temperature and this Vin
