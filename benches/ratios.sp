@@ -62,11 +62,11 @@ let guess = 0.28e-6 * 1.93^11
 let window = $span + 5
 
 * Time two periods of each code after two from the start
-* Code 0 gets a wide first window, and each later code's window follows from the periods of the code below, in units of that period over 1.7, so a slow mismatch sample still shows five falling edges. Brown-out runs compress the low-code ratios and set a wider window through the window parameter. The step is capped near 1/320 of the period, since coarser steps moved single ratios by up to 0.06.
+* Code 0 gets a wide first window, and each later code's window follows from the periods of the code below, in units of that period over 1.7, so a slow mismatch sample still shows five falling edges. Brown-out runs compress the low-code ratios and set a wider window through the window parameter. The step is capped near 1/180 of the period, with Gear at trtol 1: halving it moved no ratio by more than 0.0125 in two samples, where trapezoidal steps of 1/100 had moved single ratios by up to 0.06.
 while const.code lt 12
   set codevalue = "$&const.code"
   let tstop = const.window * const.guess
-  let tmax = const.guess / 400
+  let tmax = const.guess / 200
   alterparam code = $codevalue
   reset
   tran $&tmax $&tstop 0 $&tmax
