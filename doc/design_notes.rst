@@ -470,7 +470,15 @@ Trapezoidal rule rang on the keepers
    At 1/8000 of a period, or with the truncation error tolerance (``trtol``) at 1 in place of 7,
    the same run has no false edge and costs about 30% more. The oscillator, ratios and model
    decks now integrate with Gear at ``trtol=1``, and the oscillator bench's step is 1/400 of a
-   period.
+   period. At half the step every figure of the oscillator bench at typical moved by 0.18% or
+   less, with no runt, and in samples 6 and 14 of the ratios bench every ratio moved by 0.0062 or
+   less and code 11 by 0.15% (scratch copies of the sign-off run's decks, commit c98a48e,
+   2026-12-24). Alone on one core the oscillator bench takes 117 s a corner and the ratios
+   bench 49 s a sample, against 51 to 59 s and 29 s before. The ratios bench then went to half
+   that step's rate, about 1/180 of a period (32 s a sample): in samples 6 and 14 every ratio
+   moved by 0.0125 or less against the step of 1/360, and over 40 samples the ratios lie within
+   1.710 to 2.097 and code 11 runs at 3.59 to 5.69 MHz (ratios bench, ``--samples 40``,
+   2026-12-24). The oscillator bench at half the rate took 112 s and stays at 1/400.
 
 Code 7 ratio at ff, 85 °C with res and cap high
    With Gear integration the crossing at ff, 85 °C with res and cap high gave the code 7 ratio as
@@ -833,6 +841,22 @@ Oscillator stalled with its direction at mid-rail
    3.51 and 3.65 MHz (``signoff run signoff/core.toml``, 2026-12-24); the core grew to
    17,665 µm².
 
+Sign-off run over the CPU budget
+   The sign-off run of commit c98a48e took 205.8 core-minutes (user and system time of the whole
+   ``.ci/run``, 32.8 minutes on 8 cores) against the plan's 180. The regulation bench's nine runs
+   took 87.4 of them, the start-up bench's cold runs, the keeper's slower light-load runs and
+   the oscillator decks at Gear with ``trtol=1`` most of the rest. Each regulation run searched
+   the trim at the tester's 27 °C and Vin 3.0 V whatever its own Vin, so the three Vin runs of a
+   corner ran the same four trials, whose decks differ only in a header line that no deck reads.
+   Fix: the first run of a corner searches and leaves the code and its trials beside the runs'
+   folders, under a key drawn from the header and the cell netlist, and the other two wait for
+   it and read it; a fire in the clock's low half during a trial counts in each run that uses
+   it. The three runs at typical gave the same figures as before and took 328, 329 and 592 s of
+   CPU against 596, 608 and 599 s (``signoff sim`` of the regulation bench at typical,
+   2026-12-24). With that and the ratios bench's step at about 1/180 of a period (see
+   Trapezoidal rule rang on the keepers), the sign-off run of commit 60ec2ba took 154.4
+   core-minutes and gave the same figures but the ratios over mismatch (CPU time below).
+
 Hand-over before the bias node was up
    Every whole-converter run, the start-up ramps included, started from an operating point, in
    which the ideal 10 nA source has already charged the oscillator's bias node. On an unpowered
@@ -865,6 +889,13 @@ Hand-over before the bias node was up
    figure of the three runs held within 0.1 mV at half the step. In the cold run at slow_cold the
    node falls by 8.5 mV at hand-over, which it does not in the ramps from an operating point, and
    code 11 runs at 2.7 MHz for its first cycles against 3.5 MHz in the ramps.
+
+   With the final oscillator (keeper, L 1.5 base capacitor) the sign-off run of commit 60ec2ba
+   gives ``ready`` rising once at every corner, with the bias node at 0.461, 0.526 and 0.383 V at
+   typical, slow_cold and fast_hot. The cold runs end at 1.4987, 1.4246 and 1.5063 V and stay at
+   or above 1.4320, 1.3549 and 1.3384 V once ``ready`` has risen, and the startup row's figure is
+   1.4246 V at slow_cold, set by its cold run. Every one of these figures held within 0.1 mV at
+   half the step (Step halving).
 
 Sequencer logic
 ---------------
@@ -1051,6 +1082,19 @@ quiescent (50.117 to 50.127 nA), the load step (1.04032 to 1.03974 V at floor 0,
 1.41603 V at floor 8) and start-up at every corner within 0.04 mV, the cold run's output and
 bias node included. No run counted a fire in the clock's low half.
 
+``make step-check`` ran again on commit c98a48e, with the oscillator's keeper, Gear in its decks
+and the L 1.5 base capacitor (clone, 2026-12-24, ``build/step_check/report.txt``). Every
+figure but one held: the converter at typical and slow_cold (outputs within 0.09 mV,
+efficiencies within 0.23 points), the regulation bench at Vin 3.0 V (1.50094 to 1.50089 V and
+65.57 to 65.41% at 20 µA, 1.50578 to 1.50579 V and 58.80 to 58.61% at 1 µA at typical, and within
+0.02 mV and 0.21 points at slow_cold), quiescent (57.063 to 57.079 nA), start-up at every corner
+within 0.06 mV, the cold run's lowest output and bias node included, and the load step at floor
+8 (1.45253 to 1.45334 V). The load step's lowest output at floor 0 did not hold: 1.21846 V at
+10 ns and 1.14243 V at 5 ns, both under the stretch aim of 1.35 V. The fire pattern at 1 µA
+before the step sets the code from which the loop climbs, and the figure has moved between
+0.99 and 1.22 V over the sign-off runs of the last designs; it stands in signoff/pending. No run
+counted a fire in the clock's low half.
+
 Crossings
 ---------
 
@@ -1159,6 +1203,12 @@ swing at 1.15 V, and both crossings are now met. At ss −40 °C and 1.15 V the 
 ratios bench at the other six corners gives code 11 at 3.50 to 4.43 MHz and ratios 1.673 to 2.162,
 and the offset and divider columns were not rerun.
 
+The ratios bench was last rerun at the eight crossing corners on commit c98a48e, with the trigger's
+keeper, Gear integration at ``trtol=1`` and the L 1.5 base capacitor (``signoff sim
+crossings/crossings.toml ratios``, schematic, 2026-12-24). Every crossing is met: code 11 runs at
+3.90 to 5.16 MHz and the ratios lie within 1.697 to 2.160, 1.713 to 2.007 at ss −40 °C and
+1.15 V. The offset and divider columns were not rerun, as neither block changed.
+
 The switches, drivers and slow_ramp benches passed at ss −40 °C and ff 85 °C with vin 2.7 V, at
 ss −40 °C with res and cap low and at ff 85 °C, 3.3 V with res and cap high, with no overlap, the
 forced-off state held, junctions at most 0.18 V forward and slow-ramp peaks at most 1.436 V. The
@@ -1201,11 +1251,13 @@ CPU time
 
 Every whole-converter bench runs Gear integration with ``chgtol=1e-16``. The table gives each
 bench's CPU per run (user and system time of its ngspice processes, which the command benches
-print as ``cpu_s``) in the sign-off run of 2026-12-23 (``.ci/run`` on a clean clone, commit
-4643951, extracted core in every whole-converter bench), with up to eight runs at once on eight cores, so a run alone takes somewhat less. The
-deck benches print no CPU figure, and their times are single runs at one corner made while the
-blocks were worked on (2026-12-22), on the same machine. The flow and the sequencer bench were
-timed alone on one core (2026-12-23), and so was the core_clock bench at typical and fast_hot
+print as ``cpu_s``) in the sign-off run of 2026-12-24 (``.ci/run`` on a clean clone, commit
+60ec2ba, extracted core in every whole-converter bench), with up to eight runs at once on eight
+cores, so a run alone takes somewhat less. The deck benches print no CPU figure: the oscillator
+and ratios benches were timed alone on one core on 2026-12-24 (scratch copies of the sign-off
+run's decks), and the other deck benches are single runs at one corner made while the blocks
+were worked on (2026-12-22), on the same machine. The flow and the sequencer bench were timed
+alone on one core (2026-12-23), and so was the core_clock bench at typical and fast_hot
 (``signoff sim signoff/core.toml core_clock``, 2026-12-23).
 
 .. list-table::
@@ -1220,56 +1272,56 @@ timed alone on one core (2026-12-23), and so was the core_clock bench at typical
    * - converter (20 µA, 5 + 10 cycles)
      - 10 ns
      - 3 corners, and 2 more for the planted circuit faults
-     - 145 to 158 s
-     - 13.2 min
+     - 180 to 247 s
+     - 17.4 min
      - 2 min
-   * - regulation (4 or 5 trim trials of 1 + 3 cycles, 20 µA 2 + 8, 1 µA 2 + 5)
+   * - regulation (4 trim trials of 1 + 3 cycles once a corner, 20 µA 2 + 8, 1 µA 2 + 5)
      - 10 ns
      - 3 corners × 3 Vin
-     - 347 to 476 s
-     - 60 min
+     - 221 to 485 s
+     - 48.8 min
      - 8 min
    * - quiescent (zero load, 2 intervals after the first burst)
      - 50 ns
      - 1
-     - 240 s
-     - 4.0 min
+     - 448 s
+     - 7.5 min
      - 5 min
-   * - startup (10 µs and 100 µs ramps, 6 + 3 cycles after hand-over)
+   * - startup (10 µs and 100 µs ramps and the cold 10 µs ramp, 6 + 3 cycles after hand-over)
      - 50 ns
      - 3
-     - 139 to 179 s
-     - 7.9 min
+     - 266 to 364 s
+     - 15.1 min
      - 6 min
    * - step (floor 0 and 8)
      - 10 ns
      - 1
-     - 383 s
-     - 6.4 min
+     - 564 s
+     - 9.4 min
      - 6 min
    * - model (block decks, then the converter at 20 µA)
      - 10 ns in the converter run
      - 3
-     - 188 to 205 s
-     - 9.9 min
+     - 237 to 269 s
+     - 12.8 min
      - 5 min
    * - trim_search (taps, trip point and stage decks, then the model)
      - per deck
      - 20 samples
-     - 14 to 15 s
-     - 4.8 min
+     - 14.5 to 16.1 s
+     - 5.1 min
      - 0.5 min
    * - switches, drivers, comparator, oscillator, divider, slow_ramp
      - per deck
      - 3 corners each
-     - 36 to 46, 27 to 32, 48 to 65, 51 to 59, 3 to 4, 4 to 6 s
-     - 9.5 min
+     - 36 to 46, 27 to 32, 48 to 65, 117, 3 to 4, 4 to 6 s
+     - 12.7 min
      - 0.5 min
    * - offset, taps, ratios
      - per deck
      - 20 samples each
-     - 6.8, 12.9, 29.2 s
-     - 16 min
+     - 6.8, 12.9, 32 s
+     - 17.2 min
      - 0.5 min (trim search)
    * - sequencer, flow
      - 
@@ -1284,13 +1336,16 @@ timed alone on one core (2026-12-23), and so was the core_clock bench at typical
      - 5.5 min
      - 3 min
 
-The sum is about 139 core-minutes. The operating system counted 134 user-minutes for the whole
-``.ci/run`` (22 minutes on 8 cores), against the plan's 180 with the model and logic. A second
-``.ci/run`` on commit 91a9894, made while ``make step-check`` used five more cores, took
-156 user-minutes and 34 minutes, with the same verdicts and figures, as each run took 15 to 25%
-more CPU on the shared machine. An earlier run with the extracted core, before the clock
-was routed away from the trigger, took 183 user-minutes: the bursts of clock edges at codes 5 to
-7 had doubled the cost of the light-load runs.
+The sum is about 153 core-minutes. The operating system counted 154.4 core-minutes (user and
+system time) for the whole ``.ci/run`` of commit 60ec2ba (29.5 minutes on 8 cores, with
+``make step-check`` using two to four more cores in its first quarter hour), against the plan's
+180 with the model and logic. The run of commit c98a48e had taken 205.8 core-minutes before the
+regulation bench shared its trim search between the Vin runs of a corner and the ratios bench's
+step was relaxed (see Sign-off run over the CPU budget). A second ``.ci/run`` on commit 91a9894,
+made while ``make step-check`` used five more cores, took 156 user-minutes and 34 minutes,
+as each run took 15 to 25% more CPU on the shared machine. An earlier run with the extracted
+core, before the clock was routed away from the trigger, took 183 user-minutes: the bursts of
+clock edges at codes 5 to 7 had doubled the cost of the light-load runs.
 
 Layout
 ------

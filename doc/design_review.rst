@@ -9,8 +9,9 @@ work orders that followed it. S1 and S2 come from a second reading of the plan, 
 simulation either. Findings from D1 on were made here while the circuits were built.
 
 The result column names the run that shows it. "Sign-off run" means the run of ``.ci/run`` on
-a clean clone on 2026-12-23 at commit 170579f, which ran ``signoff run`` on both configurations,
-with the converter on the schematic (the drawn core is judged in ``signoff/core.toml``). The
+a clean clone on 2026-12-24 at commit 60ec2ba, which ran ``signoff run`` on both configurations,
+with every whole-converter bench on the extracted core (the drawn core is judged in
+``signoff/core.toml``). The
 figures of its runs are read from their own logs. A row that is still open
 says so and stands in signoff/pending.
 
@@ -30,7 +31,7 @@ says so and stands in signoff/pending.
      - Serious
      - Cout is 800 pF (cap_mim_m3_1), ripple budgeted as 2·q_out/Cout = 83 mV.
      - ripple_20u at Vin 3.3 V, every corner (regulation bench)
-     - Met over eight switching cycles: at most 47.8 mV, slow_cold, 3.3 V (sign-off run).
+     - Met over eight switching cycles: at most 50.2 mV, fast_hot, 3.3 V (sign-off run).
    * - R2
      - Adjacent oscillator codes 2.2 apart at 3.0 V, 20 µA make the loop hunt over codes 9 to 11.
      - Serious
@@ -39,7 +40,7 @@ says so and stands in signoff/pending.
      - loop_settles (converter bench), the oscillator's ratio rows at every corner and over 20
        mismatch samples, the sequencer rule test
      - Met over the converter bench's cycles: 2 codes at every corner (sign-off run). Ratios
-       1.70 to 2.19 over 20 samples (ratios bench). The first cut's 3 codes came partly from D7.
+       1.71 to 2.10 over 20 samples (ratios bench). The first cut's 3 codes came partly from D7.
    * - R3
      - Start-up hands over at vout 1.3 V while vin is still 1.55 to 1.8 V on a 100 µs ramp at
        slow_cold, so each fire pulls the output down.
@@ -47,8 +48,9 @@ says so and stands in signoff/pending.
      - ``ready`` rises only when vout ≥ 1.3 V and vin ≥ 1.5·vout + 0.3 V, and falls below about
        1.15 V.
      - startup at every corner (10 µs and 100 µs ramps), slow_ramp_ready (10 ms ramps)
-     - Met: the output ends at 1.458 V or more after both ramps at every corner (sign-off run).
-       Ready rises with vin at least 0.014 V above the condition on 10 ms ramps (slow_ramp bench).
+     - Met: the output ends at 1.425 V or more after every ramp at every corner, the ramp from
+       an unpowered chip included (sign-off run). Ready rises with vin at least 0.052 V above the
+       condition on 10 ms ramps (slow_ramp bench).
    * - R4
      - Level-shifter latches are undefined while vout is dead, and at fast_hot a latch at vin/2
        turns S3, S7 and S5 on together.
@@ -66,8 +68,9 @@ says so and stands in signoff/pending.
      - ``ready`` falls below about 1.15 V, which restarts the start-up path and resets the
        sequencer to code 11. A static ``floor`` bounds the lowest code.
      - load_step (stretch) at floor 0, with the figure at floor 8 beside it (step bench)
-     - Open (stretch): lowest output 1.066 V at floor 0 and 1.439 V at floor 8, typical
-       (sign-off run), as the loop model foresaw. The first cut's 1.434 V rested on phantom fires.
+     - Open (stretch): lowest output 1.218 V at floor 0 and 1.453 V at floor 8, typical
+       (sign-off run), as the loop model foresaw. At half the step floor 0 gives 1.142 V, so that
+       figure does not hold (signoff/pending). The first cut's 1.434 V rested on phantom fires.
    * - R6
      - A 1.8 V transmission gate at a 0.9 V tap is subthreshold at slow_cold, and the tap settles
        in milliseconds.
@@ -82,7 +85,7 @@ says so and stands in signoff/pending.
      - Every run starts regulated at the code that its load needs and stops on its last counted
        cycle. Each bench has a CPU budget.
      - the CPU table in the design notes, and CI's own time
-     - Met: 132 user-minutes for both configurations with the model and logic, against 180
+     - Met: 154.4 core-minutes for both configurations with the model and logic, against 180
        (sign-off run, design notes).
    * - R8
      - The deliverable current at slow_cold was overstated: 80 ns phase time constants leave
@@ -92,15 +95,15 @@ says so and stands in signoff/pending.
      - phase1_time_constant, phase2_time_constant, oscillator_code11 at every corner, and vout_20u
        at slow_cold, 2.7 V
      - Met on the schematic: tau1 35.3 ns, tau2 25.6 ns at slow_cold (switches bench, sign-off
-       run). Code 11 misses 3 MHz in 1 of 20 mismatch samples (open, signoff/pending), and the
-       drawn core runs it at 3.13 MHz or more.
+       run). Code 11 runs at 3.95 MHz or more over 20 mismatch samples, and the drawn core at
+       3.43 MHz or more (sign-off run).
    * - R9
      - Coding the oscillator's range in current draws 320 nA of ramp current at code 5 and costs
        the 1 µA efficiency.
      - Minor
      - Capacitor bits for codes 0 to 7 at the 10 nA bias, mirror bits only for codes 8 to 11.
      - efficiency_1u and quiescent at typical
-     - Met: 58.9% at 1 µA and 41.5 nA at zero load, typical (sign-off run).
+     - Met: 58.8% at 1 µA and 57.1 nA at zero load, typical (sign-off run).
    * - V1
      - The comparator's hold latch flipped by itself within one long time step, so fires started
        in the clock's low half (149 against 24 real cycles in 250 µs at 1 µA).
@@ -119,15 +122,15 @@ says so and stands in signoff/pending.
      - Runs start settled, stop on their last counted cycle, and count few cycles. The sequencer
        selects its slowest clock in reset, so start-up ramps do not pay for idle edges.
      - the CPU table in the design notes and CI's time
-     - Met: 132 user-minutes for the whole run with the model and logic, against 180 (design
-       notes).
+     - Met: 154.4 core-minutes for the whole run with the model and logic, against 180 (sign-off
+       run, design notes).
    * - V3
      - efficiency_1u, vout_1u at slow_cold, 3.3 V and loop_settles were measured through phantom
        fires, and quiescent was never measured.
      - Serious
      - Measured again after V1 and D7.
      - efficiency_1u, vout_1u, loop_settles, quiescent
-     - Met: 58.9%, 1.499 to 1.507 V, 2 codes, 41.5 nA (sign-off run). No per-block current bench
+     - Met: 58.8%, 1.467 to 1.506 V, 2 codes, 57.1 nA (sign-off run). No per-block current bench
        was needed.
    * - V4
      - Only the bottom plates of C1 and C2 carried an estimated wire load.
@@ -166,7 +169,9 @@ says so and stands in signoff/pending.
      - ``make step-check``
      - Met: outputs moved by at most 0.82 mV and efficiencies by 0.16 points (step check,
        2026-12-23). The 20 µA runs moved to a 10 ns step for it (design notes). On the extracted
-       core and the final oscillator (commit 91a9894) every figure held (design notes).
+       core every figure held again on commits 91a9894 and 45bd237, and on c98a48e, with the
+       oscillator's keeper, every figure but the load step's floor 0 low point, a stretch figure
+       that went from 1.218 to 1.142 V (design notes, Step halving; signoff/pending).
    * - W3
      - A cure for V1 that works only by a 5 ns cap everywhere would not fit the budget.
      - Serious
@@ -187,7 +192,9 @@ says so and stands in signoff/pending.
        at 3.47 MHz), while at ss −40 °C the code 7 ratio was 2.207 at 1.40 V and code 0 swung
        small at 1.15 V. With the trigger's upper feedback low-Vt, a longer Xndrop and a six-unit
        ramp both are met: code 7 ratio 2.165 at 1.40 V, code 1 ratio 1.068 and code 11 3.47 MHz at
-       1.15 V (ratios bench through ``make crossings``' configuration, 2026-12-23).
+       1.15 V (ratios bench through ``make crossings``' configuration, 2026-12-23). On commit
+       c98a48e, with the keeper (D22) and the L 1.5 base capacitor (D24), every crossing is met:
+       code 11 at 3.90 MHz or more, ratios 1.697 to 2.160 (2026-12-24).
    * - W5
      - A flying capacitor at half its value, as a model-moving fault, is absorbed by the loop at
        typical.
@@ -282,9 +289,8 @@ says so and stands in signoff/pending.
        sit beside its capacitors, and the ramp and starve boost are wider (design notes).
      - core_decided (``signoff/core.toml``), and every whole-converter bench, which simulates the
        extracted core
-     - Fixed: code 11 at 3.30, 3.13 and 3.07 MHz at typical, slow_cold and fast_hot, every
-       decision right, after the clock was routed away from the trigger (D18; sign-off run,
-       commit 4643951).
+     - Fixed: code 11 at 3.70, 3.43 and 3.58 MHz at typical, slow_cold and fast_hot, every
+       decision right (sign-off run), after the clock was routed away from the trigger (D18).
    * - D11
      - S4's well floated 0.40 V below its source at slow_cold, 2.7 V in phase 2.
      - Serious
@@ -303,8 +309,8 @@ says so and stands in signoff/pending.
      - Serious
      - A starve boost from code 5 up, and mirror bits 8% wider.
      - oscillator_code11, code11_frequency
-     - Fixed at the corners and over 20 mismatch samples, the lowest at 3.01 MHz, after the ramp
-       grew to six units with the trigger change of the low-supply crossings (W4).
+     - Fixed at the corners and over 20 mismatch samples, the lowest at 3.95 MHz (sign-off run),
+       after the ramp grew to six units with the trigger change of the low-supply crossings (W4).
    * - D14
      - Yosys re-encoded the sequencer's history register one-hot. With ``ready`` released inside
        the registers' recovery window and fire high, two bits could clear together, and the code
@@ -353,3 +359,51 @@ says so and stands in signoff/pending.
      - core_clock_short (``signoff/core.toml``), low_half_fires of every whole-converter bench
      - Fixed: no short period at codes 5 to 7 at any corner (sign-off run, commit 4643951), 71
        at fast_hot on the old layout, and low_half_fires 0 in every whole-converter run.
+   * - D19
+     - Unpowered chip: ``ready`` rose before the bias node was up; output browned out (fast_hot).
+     - Serious
+     - A follower charges the bias node while ``ready`` is low.
+     - startup cold run, startup_cold_low
+     - Fixed: at least 1.338 V after ``ready`` (sign-off run).
+   * - D20
+     - Adjacent ratios rested on one fixed-seed mismatch draw: new draws gave ratio_max 2.216,
+       and the old oscillator 2.224 over 40 samples.
+     - Serious
+     - Four reference and dump diodes, Xnref and the select bits four times wider, and the
+       starve boost in two steps (design notes).
+     - ratio_min, ratio_max, code11_frequency (20 samples), oscillator ratio rows
+     - Fixed: ratios 1.71 to 2.10 over 20 samples (sign-off run) and 1.710 to 2.097 over 40
+       (ratios bench, 2026-12-24).
+   * - D21
+     - The regulation bench's trim trials read an output still settling from 1.5 V, so at
+       fast_hot code 10 read above code 12 and the search stopped.
+     - Serious
+     - Each trial starts near its code's settled level, 1.5 V plus 0.6% a code from the centre.
+     - regulation bench, vout_20u and vout_1u after trim
+     - Fixed: the search chose code 8 at every corner (sign-off run).
+   * - D22
+     - The extracted core's clock stopped for 108 µs at code 5, with the direction node at
+       mid-rail, and the 1 µA output at typical, 3.3 V read 1.4405 V.
+     - Serious
+     - A weak pull-up keeper on the direction node: a minimum switch on ``b`` in series with a
+       long device held on. A two-sided keeper stalled the clock at 1.15 V, ss, −40 °C.
+     - vout_1u, regulation_low_half_fires, ``make crossings``
+     - Fixed: the 1 µA output at typical, 3.3 V is 1.501 V with no fire in the clock's low half,
+       and every crossing is met (sign-off run, design notes).
+   * - D23
+     - With the keeper, the oscillator and ratios benches' trapezoidal steps of up to 1 µs made
+       false clock edges at low codes (code 1 ratio 3.72, 3 of 40 samples unmeasured).
+     - Serious
+     - Gear integration at ``trtol=1`` in the oscillator, ratios and model decks, and 1/400 of
+       a period in the oscillator bench.
+     - oscillator and ratios rows, and their runs at half the step (design notes)
+     - Fixed: at half the step the ratios bench's ratios moved by 0.0125 or less in two samples,
+       and the oscillator bench's figures by 0.18% or less (design notes).
+   * - D24
+     - At ff, 85 °C with res and cap high the code 7 ratio was about 2.205 once the steps were
+       fine enough; the trapezoidal 2.1965 had hidden it.
+     - Serious
+     - The base capacitor is L 1.5 in place of 1.3.
+     - ``make crossings``
+     - Fixed: 2.160 at that crossing, ratios 1.697 to 2.160 at every crossing (ratios bench,
+       2026-12-24).

@@ -24,7 +24,7 @@ the power switches are g5v0d10v5 devices.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-23 (commit 4643951, the sign-off run), which ran `signoff run` on both configurations
+2026-12-24 (commit 60ec2ba, the sign-off run), which ran `signoff run` on both configurations
 and ended SIGNOFF PASS on each. The converter's figures are simulated with the comparator and
 oscillator drawn as one core and extracted (see Layout), and the other blocks on their
 schematics: transistors with junction areas and estimated wire loads on every net. Each whole-converter run
@@ -34,26 +34,27 @@ a run counts only with no fire in the clock's low half. Unmet rows stand in sign
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| regulates_typical, output mean at the centre trim code, 20 µA | 1.46 to 1.54 V | 1.506 V | | | met |
-| regulates, the same at every corner | 1.40 to 1.60 V | 1.506 V | 1.501 V | 1.504 V | met |
-| loop_settles, codes visited over the converter bench's cycles | at most 2 | 1 | 2 | 2 | met |
-| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.501 / 1.505 / 1.503 V | 1.499 / 1.501 / 1.501 V | 1.497 / 1.500 / 1.500 V | met |
-| ripple_20u, ripple at 20 µA over eight switching cycles, 2.7 / 3.0 / 3.3 V | at most 100 mV | 18 / 31 / 46 mV | 21 / 29 / 43 mV | 18 / 36 / 55 mV | met |
-| efficiency_20u, 3.0 V | at least 55% | 62.9% | 66.5% | 68.6% | met |
-| vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.501 / 1.503 / 1.479 V | 1.502 / 1.503 / 1.500 V | 1.498 / 1.500 / 1.498 V | met |
-| efficiency_1u, 3.0 V | at least 45% | 64.0% | | | met |
-| quiescent, zero load, bias included | at most 200 nA | 50.1 nA | | | met |
-| startup, lowest output after 10 µs and 100 µs Vin ramps | 1.40 to 1.60 V | 1.500 V | 1.456 V | 1.447 V | met |
+| regulates_typical, output mean at the centre trim code, 20 µA | 1.46 to 1.54 V | 1.503 V | | | met |
+| regulates, the same at every corner | 1.40 to 1.60 V | 1.503 V | 1.499 V | 1.500 V | met |
+| loop_settles, codes visited over the converter bench's cycles | at most 2 | 2 | 2 | 2 | met |
+| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.499 / 1.501 / 1.499 V | 1.500 / 1.502 / 1.503 V | 1.497 / 1.500 / 1.502 V | met |
+| ripple_20u, ripple at 20 µA over eight switching cycles, 2.7 / 3.0 / 3.3 V | at most 100 mV | 18 / 36 / 37 mV | 18 / 34 / 44 mV | 26 / 21 / 50 mV | met |
+| efficiency_20u, 3.0 V | at least 55% | 65.6% | 65.9% | 63.0% | met |
+| vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.501 / 1.506 / 1.501 V | 1.503 / 1.504 / 1.505 V | 1.495 / 1.498 / 1.467 V | met |
+| efficiency_1u, 3.0 V | at least 45% | 58.8% | | | met |
+| quiescent, zero load, bias included | at most 200 nA | 57.1 nA | | | met |
+| startup, lowest output after 10 µs and 100 µs Vin ramps and a 10 µs ramp from an unpowered chip into 20 µA | 1.40 to 1.60 V | 1.499 V | 1.425 V | 1.452 V | met |
 | trim_search, search against the exhaustive best code, 20 samples (model) | at most 1 code | 0 in every sample | | | met |
-| model_agreement, model against transistors at 20 µA (model) | at most 10 mV | 1.6 mV | | | met |
+| model_agreement, model against transistors at 20 µA (model) | at most 10 mV | 2.0 mV | | | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 9.81 ns, 0.29 ns | | | met |
-| load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 0.990 V | | | stretch, missed |
-| model_efficiency_1u (stretch, model) | at least 60% | 64.6% | | | stretch, met |
+| load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 1.218 V (1.142 V at half the step) | | | stretch, missed, does not hold at half the step |
+| model_efficiency_1u (stretch, model) | at least 60% | 63.0% | | | stretch, met |
 
 The regulation bench's own trim search chose code 8 at every corner. The efficiency at 1 µA is
-64.0% at typical, 62.9% at slow_cold and 38.4% at fast_hot, where no row holds it and the loop
-climbs to code 8 at 1 µA. The model gives 64.6% at typical.
+58.8% at typical, 60.6% at slow_cold and 45.5% at fast_hot, where no row holds it. The model
+gives 63.0% at typical. At fast_hot and Vin 3.3 V the 1 µA output is the lowest figure, 1.467 V, with 80 mV of
+ripple over its five counted cycles.
 
 The project adds its own rows beside the locked ones, all met in the sign-off run unless stated:
 
@@ -62,20 +63,21 @@ The project adds its own rows beside the locked ones, all met in the sign-off ru
 | low_half_fires of the converter, regulation, quiescent, step, startup and model runs | 0 in every run |
 | switch_junctions, bottom_plate_dip | junctions at most 0.19 V forward, C1's bottom plate at least −0.12 V |
 | slow_ramp_peak, slow_ramp_ready (10 ms ramps) | peak at most 1.451 V, vin at least 0.052 V past the ready condition |
-| oscillator_code11, oscillator ratios, runts | 3.83 MHz or more, ratios 1.74 to 2.15, no runt |
+| oscillator_code11, oscillator ratios, runts | 4.29 MHz or more, ratios 1.75 to 2.05, no runt |
+| startup_cold_low, lowest output once ready has risen, unpowered chip | 1.432, 1.355 and 1.338 V at typical, slow_cold and fast_hot, against at least 1.2 V |
 | comparator_decision at 1 mV | 7.5 ns at most |
 | divider settling, codes 0 and 15 | 0.072 µs at most |
 | phase time constants | at most 35.3 and 25.6 ns (slow_cold) |
-| model_agreement_corners | 1.6, 2.3 and 2.9 mV |
+| model_agreement_corners | 2.0, 3.8 and 6.9 mV |
 | comparator_offset, 20 samples | σ 2.84 mV |
 | trim_reach, 20 samples | 4.45 mV at most |
-| oscillator ratios, 20 samples | 1.72 to 2.20 (2.196) |
-| code11_frequency, 20 samples | 3.01 to 5.31 MHz |
+| oscillator ratios, 20 samples | 1.71 to 2.10 |
+| code11_frequency, 20 samples | 3.95 to 5.69 MHz |
 | trim_holds, 20 samples (model) | trimmed output within 6.8 mV of 1.5 V over Vin 2.7 to 3.3 V and −40 to 85 °C |
 
 Before trim the output at the centre code has a spread of 4.7 mV σ over the 20 samples (−5.3 to
 +16.8 mV from 1.5 V), most of it the comparator's offset (σ 2.84 mV) referred to the output.
-After trim it lies within 4.4 mV of 1.5 V in every sample, with 2.8 mV σ (trim_search bench,
+After trim it lies within 4.4 mV of 1.5 V in every sample, with 2.7 mV σ (trim_search bench,
 model on each sample's transistor block figures).
 
 ## Layout
@@ -92,7 +94,7 @@ an array of 22 fF MIM units.
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | 0 errors |
 | LVS, Magic and netgen, against circuits/core.spice | match |
-| core_decided: code 11 frequency with right decisions at 1 mV, extracted | 3.30, 3.13 and 3.07 MHz at typical, slow_cold and fast_hot, every decision right |
+| core_decided: code 11 frequency with right decisions at 1 mV, extracted | 3.70, 3.43 and 3.58 MHz at typical, slow_cold and fast_hot, every decision right |
 | core_clock_short: clock periods under half the longest at codes 5 to 7, extracted | 0 at every corner |
 
 Every whole-converter bench simulates the extracted core. The clock leaves the oscillator's
@@ -104,7 +106,7 @@ rows from their end, so that no clock wiring runs beside the trigger's starved s
 |---|---|
 | Cout, 800 pF | 399,930 |
 | C1 and C2, 10 pF each, together | 9,969 |
-| comparator and oscillator core, drawn | 17,246 |
+| comparator and oscillator core, drawn | 17,665 |
 | divider, drivers, power switches and start-up path | not drawn yet |
 
 ## Ports
