@@ -388,8 +388,8 @@ says so and stands in signoff/pending.
      - A weak pull-up keeper on the direction node: a minimum switch on ``b`` in series with a
        long device held on. A two-sided keeper stalled the clock at 1.15 V, ss, −40 °C.
      - vout_1u, regulation_low_half_fires, ``make crossings``
-     - Fixed: the 1 µA output at typical, 3.3 V is 1.501 V with no fire in the clock's low half,
-       and every crossing is met (sign-off run, design notes).
+     - Fixed: the 1 µA output at typical, 3.3 V is 1.501 V with no fire in the clock's low half
+       (sign-off run), and every crossing is met (ratios bench, commit c98a48e, design notes).
    * - D23
      - With the keeper, the oscillator and ratios benches' trapezoidal steps of up to 1 µs made
        false clock edges at low codes (code 1 ratio 3.72, 3 of 40 samples unmeasured).
@@ -407,3 +407,11 @@ says so and stands in signoff/pending.
      - ``make crossings``
      - Fixed: 2.160 at that crossing, ratios 1.697 to 2.160 at every crossing (ratios bench,
        2026-12-24).
+   * - D25
+     - Review of 2026-12-24: the oscillator schematic's estimated wire loads on st, sb and keepp
+       sit 0.2 to 0.5 fF under the file's own rule, and those on a and b 0.2 fF over it.
+     - Minor
+     - Not mended yet: the loads follow the rule, then the oscillator, ratios and crossing runs
+       are repeated.
+     - oscillator and ratios rows; the whole-converter rows simulate the extracted core
+     - Open (signoff/pending, wire_loads_oscillator).
