@@ -6,7 +6,8 @@ import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
-from converter_runs import RunError, execute, parse_figures, trim_bits  # noqa: E402
+import converter_runs  # noqa: E402
+from converter_runs import RunError, execute, parse_figures, top_netlist, trim_bits  # noqa: E402
 
 
 MISSING_LOGIC = """* co-simulation file missing
@@ -27,6 +28,45 @@ class Execute(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(RunError):
                 execute(folder, "missing", MISSING_LOGIC)
+
+
+class TopNetlist(unittest.TestCase):
+    def project(self, root, built=True):
+        os.makedirs(os.path.join(root, "circuits"))
+        with open(os.path.join(root, "circuits", "ilmcap.spice"), "w") as handle:
+            handle.write('.model s d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]\n'
+                         '.include $ROOT/circuits/cells.spice\n')
+        if built:
+            os.makedirs(os.path.join(root, "build", "rtl"))
+            with open(os.path.join(root, "build", "rtl", "sequencer.vvp"), "w") as handle:
+                handle.write(":ivl_version\n")
+
+    def test_sequencer_named_inside_the_run_folder(self):
+        print("converter runs: the co-simulation's file is named with no folder, as ngspice lowercases it")
+        saved = converter_runs.ROOT
+        with tempfile.TemporaryDirectory(prefix="Capital") as root, tempfile.TemporaryDirectory() as folder:
+            self.project(root)
+            converter_runs.ROOT = root
+            try:
+                path = top_netlist(folder, 5)
+            finally:
+                converter_runs.ROOT = saved
+            with open(path) as handle:
+                text = handle.read()
+            self.assertIn('sim_args=["sequencer.vvp" "+start_code=5"]', text)
+            self.assertIn(f".include {root}/circuits/cells.spice", text)
+            self.assertTrue(os.path.exists(os.path.join(folder, "sequencer.vvp")))
+
+    def test_unbuilt_sequencer_fails(self):
+        saved = converter_runs.ROOT
+        with tempfile.TemporaryDirectory() as root, tempfile.TemporaryDirectory() as folder:
+            self.project(root, built=False)
+            converter_runs.ROOT = root
+            try:
+                with self.assertRaises(RunError):
+                    top_netlist(folder)
+            finally:
+                converter_runs.ROOT = saved
 
 
 class ParseFigures(unittest.TestCase):

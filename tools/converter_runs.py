@@ -4,6 +4,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -88,14 +89,23 @@ def top_netlist(folder, start_code=None):
     """Copy the top level, pointing the sequencer's co-simulation at the built RTL.
 
     start_code starts the co-simulated sequencer at that code after its reset.
+    The built sequencer is copied into the run folder, where ngspice runs, and named there
+    without a folder: ngspice lowercases the co-simulation's arguments, so a path with capitals
+    named no file, and the co-simulation then hung rather than failing.
     """
+    built = os.path.join(ROOT, "build", "rtl", "sequencer.vvp")
+    if not os.path.exists(built):
+        raise RunError(f"{built} is not built; run make rtl")
+    shutil.copyfile(built, os.path.join(folder, "sequencer.vvp"))
     with open(os.path.join(ROOT, "circuits", "ilmcap.spice")) as handle:
-        text = handle.read().replace("$ROOT", ROOT)
+        text = handle.read()
+    vvp = '"$ROOT/build/rtl/sequencer.vvp"'
+    if vvp not in text:
+        raise RunError("circuits/ilmcap.spice names no $ROOT/build/rtl/sequencer.vvp")
+    local = '"sequencer.vvp"'
     if start_code is not None:
-        vvp = f'"{ROOT}/build/rtl/sequencer.vvp"'
-        if vvp not in text:
-            raise RunError("circuits/ilmcap.spice names no sequencer.vvp to start at a code")
-        text = text.replace(vvp, f'{vvp} "+start_code={start_code}"')
+        local += f' "+start_code={start_code}"'
+    text = text.replace(vvp, local).replace("$ROOT", ROOT)
     path = os.path.join(folder, "ilmcap.spice")
     with open(path, "w") as handle:
         handle.write(text)
