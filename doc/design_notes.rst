@@ -841,6 +841,19 @@ Oscillator stalled with its direction at mid-rail
    3.51 and 3.65 MHz (``signoff run signoff/core.toml``, 2026-12-24); the core grew to
    17,665 µm².
 
+Co-simulation hung in a folder with capitals
+   A ``.ci/run`` on commit 98cf661 in a scratch clone under /tmp/ci_final.TUwv hung in the
+   start-up bench's first slow_cold run: ngspice had read 1 s of CPU in 45 minutes, with both
+   threads waiting on each other. ngspice lowercases the co-simulation's arguments, so the
+   sequencer's path named /tmp/ci_final.tuwv/..., which vvp could not open, and the bridge then
+   waited for ports it never got instead of failing. Every earlier clone had a lowercase path.
+   Fix: each run copies the built sequencer into its own folder, where ngspice runs, and names it
+   there without a folder, and a missing build stops the run before ngspice starts
+   (tools/converter_runs.py, with a test whose project folder has capitals). A ``.ci/run`` of
+   commit 530f0be in a fresh clone under /tmp/CI_Final_Scratch, with an empty HOME, then ended
+   SIGNOFF PASS on both configurations with exit 0 in 39.6 minutes, and all 236 figures of
+   ``signoff/ilmcap.toml`` equal to those of the sign-off run.
+
 Sign-off run over the CPU budget
    The sign-off run of commit c98a48e took 205.8 core-minutes (user and system time of the whole
    ``.ci/run``, 32.8 minutes on 8 cores) against the plan's 180. The regulation bench's nine runs
@@ -1339,7 +1352,13 @@ alone on one core (2026-12-23), and so was the core_clock bench at typical and f
 The sum is about 153 core-minutes. The operating system counted 154.4 core-minutes (user and
 system time) for the whole ``.ci/run`` of commit 60ec2ba (29.5 minutes on 8 cores, with
 ``make step-check`` using two to four more cores in its first quarter hour), against the plan's
-180 with the model and logic. The run of commit c98a48e had taken 205.8 core-minutes before the
+180 with the model and logic. The run of commit 530f0be under /tmp/CI_Final_Scratch counted
+214.5 core-minutes for the same decks and figures: every bench took 30 to 60% more CPU than in
+the run of 60ec2ba, the trim_search bench, whose decks no commit between them touched, 20.4
+against 15.3 s a sample, while one ratios sample timed alone just after it took 46 s against
+49 s earlier in the day. The machine is shared, so CPU counted with eight runs at once varies
+this much, and the table's alone figures are the budget's measure; on a 2-core machine the run
+would take about 80 to 110 minutes. The run of commit c98a48e had taken 205.8 core-minutes before the
 regulation bench shared its trim search between the Vin runs of a corner and the ratios bench's
 step was relaxed (see Sign-off run over the CPU budget). A second ``.ci/run`` on commit 91a9894,
 made while ``make step-check`` used five more cores, took 156 user-minutes and 34 minutes,

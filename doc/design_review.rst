@@ -415,3 +415,13 @@ says so and stands in signoff/pending.
        are repeated.
      - oscillator and ratios rows; the whole-converter rows simulate the extracted core
      - Open (signoff/pending, wire_loads_oscillator).
+   * - D26
+     - In a clone whose path has capitals the start-up run hung: ngspice lowercased the
+       sequencer's path, and the co-simulation waited instead of failing.
+     - Serious (CI would time out)
+     - Each run copies the sequencer into its folder and names it there without a folder; a
+       missing build stops the run.
+     - every whole-converter bench, tests/test_converter_runs.py
+     - Fixed: ``.ci/run`` in a fresh clone under /tmp/CI_Final_Scratch with an empty HOME ended
+       SIGNOFF PASS on both configurations, exit 0, with every figure equal to the sign-off
+       run's (commit 530f0be, 2026-12-24).
