@@ -9,12 +9,14 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from waveforms import (  # noqa: E402
     WaveformError,
     Waveforms,
+    clock_periods,
     converter_figures,
     crossings,
     extremes,
     handover_figures,
     low_half_fires,
     mean,
+    period_spread,
     read_table,
     value_at,
 )
@@ -186,3 +188,43 @@ class Handover(unittest.TestCase):
         del waves.columns["v(ibias)"]
         with self.assertRaises(WaveformError):
             handover_figures(waves)
+
+
+class ClockPeriods(unittest.TestCase):
+    def test_known_run(self):
+        print("clock periods: falling edge to falling edge, with the code after the first")
+        periods = clock_periods(converter_like(periods=6), 0.0, 6e-6)
+        self.assertEqual(len(periods), 5)
+        for edge, length, code in periods:
+            self.assertAlmostEqual(length, 1e-6, delta=0.01e-6)
+            self.assertEqual(code, 9)
+        self.assertAlmostEqual(periods[0][0], 0.5e-6, delta=0.01e-6)
+
+    def test_window_with_one_edge_fails(self):
+        with self.assertRaises(WaveformError):
+            clock_periods(converter_like(periods=6), 0.0, 1e-6)
+
+
+class PeriodSpread(unittest.TestCase):
+    def test_stall_is_the_longest(self):
+        periods = [(index * 1e-6, 1e-6, 5) for index in range(6)] + [(7e-6, 3.5e-6, 5)]
+        spread = period_spread(periods)
+        self.assertAlmostEqual(spread["longest"][0], 3.5, places=6)
+        self.assertAlmostEqual(spread["longest"][1], 7e-6, places=12)
+        self.assertAlmostEqual(spread["shortest"][0], 1.0, places=6)
+
+    def test_chatter_is_the_shortest(self):
+        periods = [(index * 2e-6, 2e-6, 4) for index in range(5)] + [(11e-6, 0.1e-6, 4)]
+        spread = period_spread(periods)
+        self.assertAlmostEqual(spread["shortest"][0], 0.05, places=6)
+        self.assertEqual(spread["shortest"][2], 4)
+
+    def test_rare_code_takes_its_neighbour_scaled(self):
+        periods = [(index * 1e-6, 1e-6, 6) for index in range(4)] + [(5e-6, 1.85e-6, 5)]
+        spread = period_spread(periods)
+        self.assertAlmostEqual(spread["longest"][0], 1.0, places=6)
+        self.assertNotIn(5, spread["medians"])
+
+    def test_no_code_with_enough_periods_fails(self):
+        with self.assertRaises(WaveformError):
+            period_spread([(0.0, 1e-6, 5), (1e-6, 1e-6, 5), (2e-6, 0.5e-6, 6)])

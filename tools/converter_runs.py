@@ -9,8 +9,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import (WaveformError, code_range, converter_figures, cycle_starts, extremes, handover_figures,
-                       integral, low_half_fires, mean, read_table)  # noqa: E402
+from waveforms import (WaveformError, clock_periods, code_range, converter_figures, cycle_starts, extremes,
+                       handover_figures, integral, low_half_fires, mean, period_spread, read_table)  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -350,5 +350,66 @@ vbattery battery 0 pwl(0 0 {ramp:.5g} {vin})
         "vout_low_after_ready_v": handover["vout_low_after_ready_v"],
         "bias_at_ready_v": handover["bias_at_ready_v"],
         "low_half_fires": low_half_fires(waves, start, end),
+        "cpu_s": seconds,
+    }
+
+
+def walkdown_run(name, vin, temp, load, start_code, start_v, limit, max_step=10e-9):
+    """Start regulated above the target at start_code and follow the loop's walk down at a light load.
+
+    The sequencer starts at start_code with the output at start_v, so the loop steps down one
+    code at a time, each step at a falling clock edge, until the codes that the load needs. The
+    output mean and the efficiency are taken over whole fire cycles in the second half of the
+    run, and every clock period from the first falling edge on is set against its code's median
+    period in the run.
+    """
+    header, netlist, folder = settings()
+    top = top_netlist(folder, start_code)
+    text = preamble(header, netlist, top, temp, 8, 0) + f"""
+vbattery battery 0 {vin}
+iload vout 0 {load}
+
+* Start above the target, with the sequencer at its start code
+.ic v(vout)={start_v:.4f} {ramp_start(netlist)}
+""" + transient(max_step, limit)
+    waves, seconds = run_ngspice(folder, name, text)
+    time = waves.time
+    try:
+        half = 0.5 * time[-1]
+        starts = [instant for instant in cycle_starts(waves) if instant >= half]
+        if len(starts) < 2:
+            raise WaveformError(f"{len(starts)} fire cycles in the second half of the run, fewer than 2")
+        start, stop = starts[0], starts[-1]
+        output = waves["v(vout)"]
+        power_in = [-current * voltage for current, voltage in zip(waves["i(vbattery)"], waves["v(battery)"])]
+        energy_in = integral(time, power_in, start, stop)
+        if energy_in <= 0:
+            raise WaveformError("no energy drawn from the battery")
+        periods = clock_periods(waves, time[0], time[-1])
+        spread = period_spread(periods)
+        lowest, _ = extremes(time, output, start, stop)
+        lowest_all, _ = extremes(time, output, periods[0][0], time[-1])
+        code_low, code_high = code_range(waves, periods[0][0], time[-1])
+    except WaveformError as error:
+        raise RunError(f"{name}: {error}") from error
+    longest, longest_at, longest_code = spread["longest"]
+    shortest, shortest_at, shortest_code = spread["shortest"]
+    return {
+        "vout_v": mean(time, output, start, stop),
+        "eff_pct": 100.0 * integral(time, output, start, stop) * load / energy_in,
+        "cycles": len(starts) - 1,
+        "window_us": 1e6 * (stop - start),
+        "vout_low_v": lowest,
+        "vout_low_all_v": lowest_all,
+        "code_low": code_low,
+        "code_high": code_high,
+        "period_longest_ratio": longest,
+        "period_longest_at_us": 1e6 * longest_at,
+        "period_longest_code": longest_code,
+        "period_shortest_ratio": shortest,
+        "period_shortest_at_us": 1e6 * shortest_at,
+        "period_shortest_code": shortest_code,
+        "code_periods_us": {code: 1e6 * length for code, length in sorted(spread["medians"].items())},
+        "low_half_fires": low_half_fires(waves, periods[0][0], time[-1]),
         "cpu_s": seconds,
     }

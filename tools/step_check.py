@@ -25,6 +25,8 @@ RUNS = (
     ("startup", "typical", None),
     ("startup", "slow_cold", None),
     ("startup", "fast_hot", None),
+    ("walkdown", "typical", 2.7),
+    ("walkdown", "typical", 3.0),
 )
 
 # Allowed movement when the maximum step is halved: output levels and efficiencies

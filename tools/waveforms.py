@@ -212,3 +212,63 @@ def handover_figures(waves, ready="v(ready)", output="v(vout)", bias="v(ibias)",
         "vout_low_after_ready_v": lowest,
         "bias_at_ready_v": value_at(time, waves[bias], first),
     }
+
+
+def codes_at(waves, instants, bits=("v(xdut.code3)", "v(xdut.code2)", "v(xdut.code1)", "v(xdut.code0)"),
+             high=1.0):
+    """Oscillator code read from the code outputs at each instant."""
+    time = waves.time
+    columns = [waves[bit] for bit in bits]
+    codes = []
+    for instant in instants:
+        code = 0
+        for column in columns:
+            code = 2 * code + (1 if value_at(time, column, instant) > 0.5 * high else 0)
+        codes.append(code)
+    return codes
+
+
+def clock_periods(waves, start, stop, clock="v(xdut.clk)", supply="v(vout)", settle=100e-9):
+    """Clock periods from start to stop, each with the code that ran it.
+
+    A period runs from one falling edge of the clock, taken through half the output voltage, to
+    the next. The sequencer sets the selects just after a falling edge, so each period's code is
+    read settle after the edge that starts it.
+    """
+    time = waves.time
+    relative = [value - 0.5 * level for value, level in zip(waves[clock], waves[supply])]
+    edges = [instant for instant in crossings(time, relative, 0.0, -1) if start <= instant <= stop]
+    if len(edges) < 2:
+        raise WaveformError(f"{len(edges)} falling clock edges from {start:.4g} to {stop:.4g} s")
+    codes = codes_at(waves, [min(edge + settle, time[-1]) for edge in edges[:-1]])
+    return [(edge, later - edge, code) for edge, later, code in zip(edges, edges[1:], codes)]
+
+
+def period_spread(periods, least=3, ratio=1.85):
+    """Longest and shortest period against its code's median period, with where each starts.
+
+    A code's period is the median of the run's periods at that code. A code with fewer than least
+    periods takes the median of the nearest code that has enough, scaled by ratio a code.
+    """
+    by_code = {}
+    for _, length, code in periods:
+        by_code.setdefault(code, []).append(length)
+    medians = {}
+    for code, lengths in by_code.items():
+        if len(lengths) >= least:
+            ordered = sorted(lengths)
+            middle = len(ordered) // 2
+            medians[code] = ordered[middle] if len(ordered) % 2 else 0.5 * (ordered[middle - 1] + ordered[middle])
+    if not medians:
+        raise WaveformError(f"no code ran {least} periods")
+
+    def reference(code):
+        if code in medians:
+            return medians[code]
+        nearest = min(medians, key=lambda known: (abs(known - code), known))
+        return medians[nearest] * ratio ** (nearest - code)
+
+    spread = [(length / reference(code), edge, code) for edge, length, code in periods]
+    longest = max(spread)
+    shortest = min(spread)
+    return {"longest": longest, "shortest": shortest, "medians": medians}
