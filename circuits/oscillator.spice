@@ -200,17 +200,14 @@ Xpinv4 clk b vout vout sky130_fd_pr__pfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 p
 * W 1.5: 640 ohm from 954 ohm um (nfet_01v8 typical summary, L 0.15), edge under 1 ns into 45 fF
 Xninv4 clk b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Hold level for idle capacitor bits
-* same type as the Schmitt inputs, so vmid sits inside the band (pfet_01v8 typical summary, Vth 0.70 to 0.96 V)
-Xpmid vmid vmid vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* same type as the Schmitt inputs, Vth 0.61 V (nfet_01v8 typical summary, L 0.15)
-Xnmid vmid vmid vmsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 0.42 L 16: about 0.5 nA, W/L 0.026 against 0.125 for the 2.5 nA unit at 0.41 V (nfet_01v8 typical table, L 4)
-Xnmidbias vmsrc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * Capacitor bank
-* 4.8 fF: with about 17 fF of device parasitics and the 4.8 fF wire load, 1.2 units at codes 7 to 11, which keeps code 7 on its full swing at slow_cold; L 1.5 rather than 1.3 holds the code 7 ratio under 2.2 at ff, 85 C with res and cap high
-Xcbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.5
+* Idle bits are held at ground. The sequencer sets the selects just after a
+* falling clock edge, where the ramp has just crossed the trigger's lower
+* threshold, so a bit that joins pulls the ramp further below that threshold
+* and the trigger finishes its swing. A bit held inside the hysteresis band
+* would pull the ramp back into the band, where the trigger can stop half-way.
+* 5.1 fF: with about 17 fF of device parasitics and the 4.8 fF wire load, 1.2 units at codes 7 to 11, which keeps code 7 on its full swing at slow_cold; L 1.6 holds the code 7 ratio near 2.16 at ff, 85 C with res and cap high, where L 1.5 gave 2.19 with the idle bits held at ground (ratios bench)
+Xcbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.6
 * L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
 Xpcinv0 cn0 c0 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15)
@@ -219,8 +216,8 @@ Xncinv0 cn0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 Xncon0 ramp c0 ctop0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
 Xpcon0 ramp cn0 ctop0 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
-Xnhold0 ctop0 cn0 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit at ground
+Xnhold0 ctop0 cn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1 unit of 22 fF, each W 4 L 2.501 drawn as one cell of the array
 Xcbit0_0 ctop0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 * L 0.35: off leakage between 2.7 nA/um at L 0.15 and 0.5 pA/um at L 0.5 (pfet_01v8 fast_hot table)
@@ -231,8 +228,8 @@ Xncinv1 cn1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 Xncon1 ramp c1 ctop1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
 Xpcon1 ramp cn1 ctop1 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
-Xnhold1 ctop1 cn1 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit at ground
+Xnhold1 ctop1 cn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 2 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
 Xcbit1_0 ctop1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 Xcbit1_1 ctop1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
@@ -244,8 +241,8 @@ Xncinv2 cn2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 Xncon2 ramp c2 ctop2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
 Xpcon2 ramp cn2 ctop2 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
-Xnhold2 ctop2 cn2 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit at ground
+Xnhold2 ctop2 cn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 4 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
 Xcbit2_0 ctop2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 Xcbit2_1 ctop2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
@@ -259,8 +256,8 @@ Xncinv3 cn3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 Xncon3 ramp c3 ctop3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt L 0.5: Vth 0.62 V at slow_cold, stays on there, and leaks little when off at fast_hot (pfet_01v8_lvt summary)
 Xpcon3 ramp cn3 ctop3 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
-Xnhold3 ctop3 cn3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit at ground
+Xnhold3 ctop3 cn3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 8 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
 Xcbit3_0 ctop3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 Xcbit3_1 ctop3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
@@ -278,8 +275,8 @@ Xncinv4 cn4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 Xncon4 ramp c4 ctop4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt L 0.35: stays on at mid-ramp at slow_cold and vout 1.15 V, where at L 0.5 these large bits hung off the ramp and code 0 swung small (crossings, ss -40 C, 1.15 V)
 Xpcon4 ramp cn4 ctop4 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
-Xnhold4 ctop4 cn4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit at ground
+Xnhold4 ctop4 cn4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 16 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
 Xcbit4_0 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 Xcbit4_1 ctop4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
@@ -305,8 +302,8 @@ Xncinv5 cn5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 Xncon5 ramp c5 ctop5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt L 0.35: stays on at mid-ramp at slow_cold and vout 1.15 V, where at L 0.5 these large bits hung off the ramp and code 0 swung small (crossings, ss -40 C, 1.15 V)
 Xpcon5 ramp cn5 ctop5 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
-Xnhold5 ctop5 cn5 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit at ground
+Xnhold5 ctop5 cn5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 32 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
 Xcbit5_0 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 Xcbit5_1 ctop5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
@@ -348,8 +345,8 @@ Xncinv6 cn6 c6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 Xncon6 ramp c6 ctop6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt L 0.35: stays on at mid-ramp at slow_cold and vout 1.15 V, where at L 0.5 these large bits hung off the ramp and code 0 swung small (crossings, ss -40 C, 1.15 V)
 Xpcon6 ramp cn6 ctop6 vout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit inside the hysteresis band
-Xnhold6 ctop6 cn6 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, 2.3 kohm on (nfet_01v8 typical summary, L 0.15), holds an idle bit at ground
+Xnhold6 ctop6 cn6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 64 units of 22 fF, each W 4 L 2.501 drawn as one cell of the array
 Xcbit6_0 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
 Xcbit6_1 ctop6 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2.501
@@ -468,8 +465,6 @@ Cw_sch sch vss 1.8f
 Cw_a a vss 2.2f
 Cw_b b vss 1.8f
 Cw_keepp keepp vss 0.5f
-Cw_vmid vmid vss 2.8f
-Cw_vmsrc vmsrc vss 1.0f
 Cw_cn0 cn0 vss 1.4f
 Cw_cn1 cn1 vss 1.6f
 Cw_cn2 cn2 vss 1.6f

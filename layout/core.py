@@ -63,10 +63,9 @@ ROWS = [
     ("n", ["dummy Xnbit3 Xnbit2 Xnbit3 Xnbias Xnbit1 Xnbit0 Xnbias Xnbit3 Xnbit2 Xnbit3 dummy"]),
     ("n", ["dummy Xnbit3 Xnbit2 Xnbit3 dummy Xnref Xnbit1 dummy Xnbit3 Xnbit2 Xnbit3 dummy"]),
     ("n", ["Xndrain0 Xnsource0 Xnsource1 Xnsteer1 Xndump1 Xnidlea1 Xnidleb1 Xnsource2 Xnsteer2"
-           " Xndump2 Xnidlea2 Xnidleb2 Xnsource3 Xnsteer3 Xndump3 Xnidlea3 Xnidleb3 Xnm0inv Xnmid"
-           " Xnmidbias",
+           " Xndump2 Xnidlea2 Xnidleb2 Xnsource3 Xnsteer3 Xndump3 Xnidlea3 Xnidleb3 Xnm0inv",
            "@axis Xclk1n Xclk2n Xclkkn Xsrq1n Xsrq2n Xsrn2n Xsrn1n Xdummyn Xaoin1 Xaoin2 Xaoin3 Xdrvn"]),
-    ("p", ["Xpidlea1 Xpidleb1 Xpidlea2 Xpidleb2 Xpidlea3 Xpidleb3 Xpm0inv Xpmid",
+    ("p", ["Xpidlea1 Xpidleb1 Xpidlea2 Xpidleb2 Xpidlea3 Xpidleb3 Xpm0inv",
            "Xpprecharge1 Xpprecharge2",
            "@axis Xresett Xclk1p Xclk2p Xclkkp Xsrq1p Xsrq2p Xsrn2p Xsrn1p Xdummyp Xaoip1 Xaoip2"
            " Xaoip3 Xdrvp"]),
@@ -106,7 +105,7 @@ BIT_ROWS = ["0 1 1 2 2 2 2 3 3 3 3 3 3 3 3 -", "4", "5", "5", "6", "6", "6", "6"
 BIT_COLUMNS = 16
 DECOUPLING = {"inp": 22.25, "ibias": 22.5}
 SMALL = {"held": 5.0, "heldn": 5.0}
-BASE = ("ramp", 1.3, 1.5)
+BASE = ("ramp", 1.3, 1.6)
 SEAM = "ramp"
 CAP_GAP = 1.4
 
