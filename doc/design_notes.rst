@@ -841,6 +841,73 @@ Oscillator stalled with its direction at mid-rail
    3.51 and 3.65 MHz (``signoff run signoff/core.toml``, 2026-12-24); the core grew to
    17,665 µm².
 
+Code step left the trigger at mid-rail
+   The regulation bench's 1 µA runs start at the settled code with the ramp preset, and seldom
+   step the code where the trigger switches. The walkdown bench starts at code 6 with the output
+   30 mV above its target and lets the loop step down through the light-load codes for 400 µs
+   at 1 µA. On commit 7bcd1b4 it showed the fault (walkdown bench, typical, extracted core,
+   2026-12-24). At Vin 3.3 V a step from code 5 to 4 at 286.5 µs gave one clock period of 0.014
+   times code 4's and then stopped the clock for 3.50 times code 4's period (code 5's median
+   period times 1.85, as code 4 ran fewer than three periods), while the output fell to 1.372 V; the mean over the second half still read 1.4789 V and the efficiency 50.6%.
+   At 2.7 V each step from code 7 to 6, and at 3.0 V each step from 6 to 5, gave an edge without
+   a fire, a period of 0.050 and 0.062 times the code's. With the bench's first form, a Vin
+   ramp from zero and the walk down from hand-over at code 11, the run at 3.3 V stalled for 95 µs
+   at code 4 and then chattered at about 4 MHz for 6 µs, and its efficiency was 35.3%.
+
+   Cause. The sequencer sets the selects about 0.3 ns after the falling clock edge, and that edge
+   is the trigger switching at the ramp's lower threshold. Idle capacitor bits were held at vmid,
+   a level inside the hysteresis band. On a step from code 5 to 4 bit 2 joins the ramp and pulls
+   it from about 0.52 V back to about 0.70 V, inside the band, and c2 switches the first starve
+   boost off, so the trigger is left mid-swing on its 5 nA starve current. Its output ``sch``
+   stops near 0.63 V and the direction node ``a`` near 0.59 V, where both direction switches
+   conduct and the ramp has no net current. The pull-up keeper conducts only while ``b`` is low,
+   so it does nothing on this side. On the steps from code 7 to 6 and from 6 to 5 the trigger
+   turned twice within a microsecond instead of stopping, the short periods above.
+
+   Attempt 1: each hold switch ties its idle bit to ground, and the vmid generator (Xpmid,
+   Xnmid, Xnmidbias, 0.5 nA) goes. A bit that joins now pulls the ramp below the lower threshold,
+   to roughly 0.27 V on the step from 5 to 4 by the bit's and the ramp's capacitances, and the
+   trigger finishes its swing. The walkdown
+   bench gave means of 1.4997, 1.5011 and 1.5042 V at Vin 2.7, 3.0 and 3.3 V, clock periods from
+   0.909 to 1.230 times their code's, with the longest the first period after a down-step, and
+   no fire in the clock's low half (extracted core, typical). The drawn core passed DRC and LVS.
+   The crossings' ratios moved, though: codes 5 and 6 ran 1.6% and 1.3% slower and codes 8 to 11
+   about 1% faster at ff, 85 °C with res and cap high, and the code 7 ratio there rose from
+   2.157 to 2.185, and from 2.160 to 2.187 at half the step (``signoff sim
+   crossings/crossings.toml ratios``, schematic, against commit a82dfcc at the same step). Scratch
+   copies of that deck with the bits held at an ideal 0.53 V or 0.25 V source gave 2.175 and
+   2.179, so the shift does not come from the hold level alone, and no level restores the
+   old ratio. Not adopted as it stood.
+
+   Attempt 2 (adopted): the same, with the base capacitor at L 1.6 in place of 1.5 (5.1 fF).
+   The code 7 ratio at that crossing is 2.163, and 2.168 at half the step. The walkdown bench
+   gives means of 1.4994, 1.5003 and 1.5036 V at Vin 2.7, 3.0 and 3.3 V, the lowest output 1.478
+   V, clock periods from 0.909 to 1.229 times their code's, an efficiency of 63.4, 61.7 and 55.9%,
+   and no fire in the clock's low half; at half the step every mean moved by 0.1 mV or less, each
+   efficiency by 0.2 points or less and each period ratio by 0.0002 or less (walkdown bench,
+   typical, extracted core, 2026-12-24). The oscillator bench gives code 11 at 4.62, 4.64 and
+   4.28 MHz at typical, slow_cold and fast_hot, ratios 1.751 to 2.041, no runt, and 26.1, 26.0
+   and 30.2 nA at code 0 (schematic). The eight crossing corners give code 11 at 3.88 MHz or
+   more and ratios 1.672 to 2.163 (schematic). The drawn core passes DRC and LVS with
+   core_decided at 3.67, 3.40 and 3.57 MHz and no short clock period at codes 5 to 7 (``signoff
+   run signoff/core.toml``), and its area is 17,593 µm².
+
+   The sign-off run of commit f142d87 (``.ci/run`` on a clean clone, empty HOME, 2026-12-24)
+   then missed vout_1u at fast_hot and Vin 3.3 V: 1.45599 V, where the design before gave
+   1.4674 V (regulation bench, ``signoff sim`` on commit a82dfcc's circuits, scratch). Every
+   other vout_1u figure holds (1.4965 to 1.5029 V), and the walkdown rows, the oscillator rows,
+   the ratios over mismatch (1.713 to 2.090, code 11 at 3.90 MHz or more) and the core's rows
+   are met. That regulation run starts at code 4, the bench's guess, with the ramp at 0.3 V, and
+   its first charge to the upper threshold took 28.8 µs against 21.0 µs before, while the
+   periods once running differ by about 1%. The output then droops to 1.419 V before the
+   measured window, and the loop climbs to code 6 inside its five cycles. The same deck with the
+   idle bits' initial level at 0 V, or with no initial level on any bit, gave the same first
+   edge within 0.3 µs, so the start level is not the cause. The walkdown bench at fast_hot,
+   which measures the settled loop over 400 µs, gives 1.4970 V at Vin 3.3 V and 1.4994 V at
+   3.0 V, with periods from 0.87 to 1.18 times their code's (scratch ``signoff sim``). Why the
+   ramp charges slowly below the lower threshold at fast_hot is not yet found. This is attempt 1
+   on that figure; the row stands in signoff/pending.
+
 Co-simulation hung in a folder with capitals
    A ``.ci/run`` on commit 98cf661 in a scratch clone under /tmp/ci_final.TUwv hung in the
    start-up bench's first slow_cold run: ngspice had read 1 s of CPU in 45 minutes, with both
@@ -1312,6 +1379,12 @@ alone on one core (2026-12-23), and so was the core_clock bench at typical and f
      - 564 s
      - 9.4 min
      - 6 min
+   * - walkdown (1 µA, 400 µs from code 6, Vin 2.7, 3.0 and 3.3 V, typical)
+     - 10 ns
+     - 3
+     - 419 to 694 s (635 s alone on one core for 2.7 V)
+     - 26.1 min
+     - none in the plan
    * - model (block decks, then the converter at 20 µA)
      - 10 ns in the converter run
      - 3
@@ -1349,7 +1422,10 @@ alone on one core (2026-12-23), and so was the core_clock bench at typical and f
      - 5.5 min
      - 3 min
 
-The sum is about 153 core-minutes. The operating system counted 154.4 core-minutes (user and
+The walkdown bench's figures come from the sign-off run of commit f142d87 (2026-12-24), and
+its 2.7 V run, the longest, took 635 s alone on one core on the same day. With it the sum is
+about 179 core-minutes, within the plan's 180 with the model and logic but with no room left;
+the rest of the table is from the run of commit 60ec2ba. The sum before the walkdown bench was about 153 core-minutes. The operating system counted 154.4 core-minutes (user and
 system time) for the whole ``.ci/run`` of commit 60ec2ba (29.5 minutes on 8 cores, with
 ``make step-check`` using two to four more cores in its first quarter hour), against the plan's
 180 with the model and logic. The run of commit 530f0be under /tmp/CI_Final_Scratch counted

@@ -193,8 +193,9 @@ says so and stands in signoff/pending.
        small at 1.15 V. With the trigger's upper feedback low-Vt, a longer Xndrop and a six-unit
        ramp both are met: code 7 ratio 2.165 at 1.40 V, code 1 ratio 1.068 and code 11 3.47 MHz at
        1.15 V (ratios bench through ``make crossings``' configuration, 2026-12-23). On commit
-       c98a48e, with the keeper (D22) and the L 1.5 base capacitor (D24), every crossing is met:
-       code 11 at 3.90 MHz or more, ratios 1.697 to 2.160 (2026-12-24).
+       f142d87, with the keeper (D22), idle bits held at ground and the L 1.6 base capacitor
+       (D27), every crossing is met: code 11 at 3.88 MHz or more, ratios 1.672 to 2.163 (ratios
+       bench, 2026-12-24).
    * - W5
      - A flying capacitor at half its value, as a model-moving fault, is absorbed by the loop at
        typical.
@@ -403,10 +404,10 @@ says so and stands in signoff/pending.
      - At ff, 85 °C with res and cap high the code 7 ratio was about 2.205 once the steps were
        fine enough; the trapezoidal 2.1965 had hidden it.
      - Serious
-     - The base capacitor is L 1.5 in place of 1.3.
+     - A longer base capacitor, now L 1.6 (D27).
      - ``make crossings``
-     - Fixed: 2.160 at that crossing, ratios 1.697 to 2.160 at every crossing (ratios bench,
-       2026-12-24).
+     - Fixed: 2.163 at that crossing, ratios 1.672 to 2.163 at every crossing (ratios bench,
+       commit f142d87, 2026-12-24).
    * - D25
      - Review of 2026-12-24: the oscillator schematic's estimated wire loads on st, sb and keepp
        sit 0.2 to 0.5 fF under the file's own rule, and those on a and b 0.2 fF over it.
@@ -425,3 +426,10 @@ says so and stands in signoff/pending.
      - Fixed: ``.ci/run`` in a fresh clone under /tmp/CI_Final_Scratch with an empty HOME ended
        SIGNOFF PASS on both configurations, exit 0, with every figure equal to the sign-off
        run's (commit 530f0be, 2026-12-24).
+   * - D27
+     - A code step where the trigger switched pulled the ramp into the hysteresis band; the
+       clock stopped or chattered at 1 µA.
+     - Serious
+     - Idle capacitor bits held at ground; base capacitor L 1.6.
+     - walkdown rows
+     - Fixed (sign-off run).

@@ -24,8 +24,10 @@ the power switches are g5v0d10v5 devices.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-24 (commit 60ec2ba, the sign-off run), which ran `signoff run` on both configurations
-and ended SIGNOFF PASS on each. The converter's figures are simulated with the comparator and
+2026-12-24 (commit f142d87, the sign-off run). Its `signoff run signoff/ilmcap.toml` ended
+SIGNOFF FAIL on one item, vout_1u at fast_hot and Vin 3.3 V, which now stands in
+signoff/pending, and `signoff run signoff/core.toml` was then run on the same clone and ended
+SIGNOFF PASS. The converter's figures are simulated with the comparator and
 oscillator drawn as one core and extracted (see Layout), and the other blocks on their
 schematics: transistors with junction areas and estimated wire loads on every net. Each whole-converter run
 but the start-up ramps starts regulated, every run stops on its last counted switching cycle, and
@@ -34,45 +36,50 @@ a run counts only with no fire in the clock's low half. Unmet rows stand in sign
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| regulates_typical, output mean at the centre trim code, 20 µA | 1.46 to 1.54 V | 1.503 V | | | met |
-| regulates, the same at every corner | 1.40 to 1.60 V | 1.503 V | 1.499 V | 1.500 V | met |
+| regulates_typical, output mean at the centre trim code, 20 µA | 1.46 to 1.54 V | 1.501 V | | | met |
+| regulates, the same at every corner | 1.40 to 1.60 V | 1.501 V | 1.499 V | 1.504 V | met |
 | loop_settles, codes visited over the converter bench's cycles | at most 2 | 2 | 2 | 2 | met |
-| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.499 / 1.501 / 1.499 V | 1.500 / 1.502 / 1.503 V | 1.497 / 1.500 / 1.502 V | met |
-| ripple_20u, ripple at 20 µA over eight switching cycles, 2.7 / 3.0 / 3.3 V | at most 100 mV | 18 / 36 / 37 mV | 18 / 34 / 44 mV | 26 / 21 / 50 mV | met |
-| efficiency_20u, 3.0 V | at least 55% | 65.6% | 65.9% | 63.0% | met |
-| vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.501 / 1.506 / 1.501 V | 1.503 / 1.504 / 1.505 V | 1.495 / 1.498 / 1.467 V | met |
-| efficiency_1u, 3.0 V | at least 45% | 58.8% | | | met |
-| quiescent, zero load, bias included | at most 200 nA | 57.1 nA | | | met |
-| startup, lowest output after 10 µs and 100 µs Vin ramps and a 10 µs ramp from an unpowered chip into 20 µA | 1.40 to 1.60 V | 1.499 V | 1.425 V | 1.452 V | met |
+| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.499 / 1.500 / 1.503 V | 1.500 / 1.500 / 1.499 V | 1.499 / 1.499 / 1.502 V | met |
+| ripple_20u, ripple at 20 µA over eight switching cycles, 2.7 / 3.0 / 3.3 V | at most 100 mV | 20 / 34 / 46 mV | 19 / 36 / 45 mV | 25 / 23 / 55 mV | met |
+| efficiency_20u, 3.0 V | at least 55% | 67.7% | 67.4% | 64.5% | met |
+| vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.500 / 1.499 / 1.497 V | 1.501 / 1.503 / 1.500 V | 1.496 / 1.498 / 1.456 V | missed at fast_hot, 3.3 V (signoff/pending) |
+| efficiency_1u, 3.0 V | at least 45% | 62.5% | | | met |
+| quiescent, zero load, bias included | at most 200 nA | 46.8 nA | | | met |
+| startup, lowest output after 10 µs and 100 µs Vin ramps and a 10 µs ramp from an unpowered chip into 20 µA | 1.40 to 1.60 V | 1.500 V | 1.424 V | 1.455 V | met |
 | trim_search, search against the exhaustive best code, 20 samples (model) | at most 1 code | 0 in every sample | | | met |
-| model_agreement, model against transistors at 20 µA (model) | at most 10 mV | 2.0 mV | | | met |
+| model_agreement, model against transistors at 20 µA (model) | at most 10 mV | 3.8 mV | | | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 9.81 ns, 0.29 ns | | | met |
-| load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 1.218 V (1.142 V at half the step) | | | stretch, missed, does not hold at half the step |
-| model_efficiency_1u (stretch, model) | at least 60% | 63.0% | | | stretch, met |
+| load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 1.145 V | | | stretch, missed |
+| model_efficiency_1u (stretch, model) | at least 60% | 63.1% | | | stretch, met |
 
 The regulation bench's own trim search chose code 8 at every corner. The efficiency at 1 µA is
-58.8% at typical, 60.6% at slow_cold and 45.5% at fast_hot, where no row holds it. The model
-gives 63.0% at typical. At fast_hot and Vin 3.3 V the 1 µA output is the lowest figure, 1.467 V, with 80 mV of
-ripple over its five counted cycles.
+62.5% at typical, 69.6% at slow_cold and 43.6% at fast_hot, where no row holds it. The model
+gives 63.1% at typical. At fast_hot and Vin 3.3 V the 1 µA output, 1.456 V with 83 mV of ripple
+over its five counted cycles, misses its limit by 4 mV: that run starts at code 4 with the
+ramp at 0.3 V, and the output droops to 1.419 V before its window while the loop climbs to code
+6. The walkdown bench's 400 µs run of the settled loop at fast_hot and Vin 3.3 V gives 1.497 V
+(scratch run, design notes, Code step left the trigger at mid-rail).
 
 The project adds its own rows beside the locked ones, all met in the sign-off run unless stated:
 
 | Rows | Figure |
 |---|---|
-| low_half_fires of the converter, regulation, quiescent, step, startup and model runs | 0 in every run |
+| low_half_fires of the converter, regulation, quiescent, step, startup, walkdown and model runs | 0 in every run |
+| walkdown_1u, output mean at 1 µA over 400 µs that start at code 6 above the target, typical, 2.7 / 3.0 / 3.3 V | 1.499 / 1.500 / 1.504 V, against 1.46 to 1.54 V |
+| walkdown_period_longest, walkdown_period_shortest, clock periods against their code's median in the same runs | 1.229 at most (limit 1.5), 0.909 at least (limit 0.5) |
 | switch_junctions, bottom_plate_dip | junctions at most 0.19 V forward, C1's bottom plate at least −0.12 V |
 | slow_ramp_peak, slow_ramp_ready (10 ms ramps) | peak at most 1.451 V, vin at least 0.052 V past the ready condition |
-| oscillator_code11, oscillator ratios, runts | 4.29 MHz or more, ratios 1.75 to 2.05, no runt |
-| startup_cold_low, lowest output once ready has risen, unpowered chip | 1.432, 1.355 and 1.338 V at typical, slow_cold and fast_hot, against at least 1.2 V |
+| oscillator_code11, oscillator ratios, runts | 4.28 MHz or more, ratios 1.75 to 2.04, no runt |
+| startup_cold_low, lowest output once ready has risen, unpowered chip | 1.433, 1.355 and 1.340 V at typical, slow_cold and fast_hot, against at least 1.2 V |
 | comparator_decision at 1 mV | 7.5 ns at most |
 | divider settling, codes 0 and 15 | 0.072 µs at most |
 | phase time constants | at most 35.3 and 25.6 ns (slow_cold) |
-| model_agreement_corners | 2.0, 3.8 and 6.9 mV |
+| model_agreement_corners | 3.8, 4.1 and 2.9 mV |
 | comparator_offset, 20 samples | σ 2.84 mV |
 | trim_reach, 20 samples | 4.45 mV at most |
-| oscillator ratios, 20 samples | 1.71 to 2.10 |
-| code11_frequency, 20 samples | 3.95 to 5.69 MHz |
+| oscillator ratios, 20 samples | 1.71 to 2.09 |
+| code11_frequency, 20 samples | 3.90 to 5.63 MHz |
 | trim_holds, 20 samples (model) | trimmed output within 6.8 mV of 1.5 V over Vin 2.7 to 3.3 V and −40 to 85 °C |
 
 Before trim the output at the centre code has a spread of 4.7 mV σ over the 20 samples (−5.3 to
@@ -94,7 +101,7 @@ an array of 22 fF MIM units.
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | 0 errors |
 | LVS, Magic and netgen, against circuits/core.spice | match |
-| core_decided: code 11 frequency with right decisions at 1 mV, extracted | 3.70, 3.43 and 3.58 MHz at typical, slow_cold and fast_hot, every decision right |
+| core_decided: code 11 frequency with right decisions at 1 mV, extracted | 3.67, 3.40 and 3.57 MHz at typical, slow_cold and fast_hot, every decision right |
 | core_clock_short: clock periods under half the longest at codes 5 to 7, extracted | 0 at every corner |
 
 Every whole-converter bench simulates the extracted core. The clock leaves the oscillator's
@@ -106,7 +113,7 @@ rows from their end, so that no clock wiring runs beside the trigger's starved s
 |---|---|
 | Cout, 800 pF | 399,930 |
 | C1 and C2, 10 pF each, together | 9,969 |
-| comparator and oscillator core, drawn | 17,665 |
+| comparator and oscillator core, drawn | 17,593 |
 | divider, drivers, power switches and start-up path | not drawn yet |
 
 ## Ports
