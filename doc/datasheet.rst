@@ -227,7 +227,8 @@ attempts made on it (design notes).
   analysis, is 0.87 mV rms at typical (0.69 and 1.07 mV at slow_cold and fast_hot) against the
   plan's 0.5 mV, and the comparator takes 0.24 to 0.28 pJ a decision against 0.2 pJ.
 - The output mean at 1 µA, fast_hot and Vin 3.3 V is 1.456 V, 4 mV under 1.46 V, in a run that
-  starts at code 4 and measures five cycles while the loop climbs to code 6; over 400 µs of the
+  starts at code 4 with every capacitor bit idle in its operating point, so that the first clock
+  edge comes late, and measures five cycles while the loop climbs to code 6; over 400 µs of the
   settled loop at the same corner and Vin it is 1.497 V (walkdown bench, scratch run).
 - The oscillator draws 26.1 nA at code 0 at typical (26.0 and 30.2 nA at slow_cold and
   fast_hot) against the plan's 15 nA at low codes, mostly the cost of the reference diodes that hold its

@@ -902,11 +902,25 @@ Code step left the trigger at mid-rail
    periods once running differ by about 1%. The output then droops to 1.419 V before the
    measured window, and the loop climbs to code 6 inside its five cycles. The same deck with the
    idle bits' initial level at 0 V, or with no initial level on any bit, gave the same first
-   edge within 0.3 µs, so the start level is not the cause. The walkdown bench at fast_hot,
-   which measures the settled loop over 400 µs, gives 1.4970 V at Vin 3.3 V and 1.4994 V at
-   3.0 V, with periods from 0.87 to 1.18 times their code's (scratch ``signoff sim``). Why the
-   ramp charges slowly below the lower threshold at fast_hot is not yet found. This is attempt 1
-   on that figure; the row stands in signoff/pending.
+   edge within 0.3 µs. A rerun of the deck that probes the ramp shows the cause: the ramp is at
+   0.01 V 0.1 µs into the run, against 0.32 V with the earlier design. In the operating point the
+   co-simulated sequencer's selects leave every bit idle, so code 4's bits join the ramp at
+   t = 0 from their hold level, which is now ground, and the ramp's own initial level is lost;
+   with vmid the join had left it near 0.3 V by chance. The ramp then takes 10.6 µs to reach
+   0.5 V, against 3.7 µs (probed reruns, fast_hot, Vin 3.3 V, 2026-12-24). The schematic
+   oscillator alone at ff, 85 °C, started at code 4 with the ramp at 0.3 V, reaches 0.5 V in 4.0
+   and 4.1 µs with either hold level. The miss thus comes from a start state that the circuit
+   never meets in use, where the sequencer starts at code 11 with every bit idle and bits join
+   only at falling clock edges. The walkdown bench at fast_hot, which measures the settled loop
+   over 400 µs, gives 1.4970 V at Vin 3.3 V and 1.4994 V at 3.0 V, with periods from 0.87 to
+   1.18 times their code's (scratch ``signoff sim``). This is attempt 1 on that figure, which
+   found its cause; a regulated start with the start code's selects in place from the operating
+   point is not built yet, and the row stands in signoff/pending. The same start comes in every
+   run that starts regulated at code 6 or lower: the other 1 µA runs of the regulation bench,
+   the zero-load run and the load step at floor 0. Their figures in the sign-off run of commit
+   f142d87 (quiescent 46.8 nA against 57.1 nA before, the load step at floor 0 1.145 V against
+   1.218 V) include that late first edge, and how much of each change it makes has not been
+   measured.
 
 Co-simulation hung in a folder with capitals
    A ``.ci/run`` on commit 98cf661 in a scratch clone under /tmp/ci_final.TUwv hung in the
@@ -1425,7 +1439,10 @@ alone on one core (2026-12-23), and so was the core_clock bench at typical and f
 The walkdown bench's figures come from the sign-off run of commit f142d87 (2026-12-24), and
 its 2.7 V run, the longest, took 635 s alone on one core on the same day. With it the sum is
 about 179 core-minutes, within the plan's 180 with the model and logic but with no room left;
-the rest of the table is from the run of commit 60ec2ba. The sum before the walkdown bench was about 153 core-minutes. The operating system counted 154.4 core-minutes (user and
+the rest of the table is from the run of commit 60ec2ba. The sum before the walkdown bench was
+about 153 core-minutes. The ``.ci/run`` of commit d2dbf7f on a fresh clone (2026-12-24) took
+38.4 minutes and counted 208.4 core-minutes, with scratch runs using one to two more cores
+through its first half; its figures equal those of the run of commit f142d87. The operating system counted 154.4 core-minutes (user and
 system time) for the whole ``.ci/run`` of commit 60ec2ba (29.5 minutes on 8 cores, with
 ``make step-check`` using two to four more cores in its first quarter hour), against the plan's
 180 with the model and logic. The run of commit 530f0be under /tmp/CI_Final_Scratch counted

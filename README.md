@@ -27,7 +27,8 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 2026-12-24 (commit f142d87, the sign-off run). Its `signoff run signoff/ilmcap.toml` ended
 SIGNOFF FAIL on one item, vout_1u at fast_hot and Vin 3.3 V, which now stands in
 signoff/pending, and `signoff run signoff/core.toml` was then run on the same clone and ended
-SIGNOFF PASS. The converter's figures are simulated with the comparator and
+SIGNOFF PASS. `.ci/run` of commit d2dbf7f, which lists that item, then ended SIGNOFF OPEN and
+SIGNOFF PASS with exit 0 on a fresh clone, with all 248 figures equal to those of that run. The converter's figures are simulated with the comparator and
 oscillator drawn as one core and extracted (see Layout), and the other blocks on their
 schematics: transistors with junction areas and estimated wire loads on every net. Each whole-converter run
 but the start-up ramps starts regulated, every run stops on its last counted switching cycle, and
@@ -56,9 +57,11 @@ a run counts only with no fire in the clock's low half. Unmet rows stand in sign
 The regulation bench's own trim search chose code 8 at every corner. The efficiency at 1 µA is
 62.5% at typical, 69.6% at slow_cold and 43.6% at fast_hot, where no row holds it. The model
 gives 63.1% at typical. At fast_hot and Vin 3.3 V the 1 µA output, 1.456 V with 83 mV of ripple
-over its five counted cycles, misses its limit by 4 mV: that run starts at code 4 with the
-ramp at 0.3 V, and the output droops to 1.419 V before its window while the loop climbs to code
-6. The walkdown bench's 400 µs run of the settled loop at fast_hot and Vin 3.3 V gives 1.497 V
+over its five counted cycles, misses its limit by 4 mV. That run starts regulated at code 4,
+but the co-simulated sequencer leaves every capacitor bit idle in the operating point, so code
+4's bits join the ramp at the start from ground, their hold level; the first clock edge comes
+7.5 µs late and the output droops to 1.419 V before the window while the loop climbs to code 6.
+In use the sequencer starts at code 11 and bits join only at falling clock edges. The walkdown bench's 400 µs run of the settled loop at fast_hot and Vin 3.3 V gives 1.497 V
 (scratch run, design notes, Code step left the trigger at mid-rail).
 
 The project adds its own rows beside the locked ones, all met in the sign-off run unless stated:
