@@ -920,7 +920,11 @@ Code step left the trigger at mid-rail
    the zero-load run and the load step at floor 0. Their figures in the sign-off run of commit
    f142d87 (quiescent 46.8 nA against 57.1 nA before, the load step at floor 0 1.145 V against
    1.218 V) include that late first edge, and how much of each change it makes has not been
-   measured.
+   measured. ``make step-check`` was not run on commit f142d87: of the whole-converter figures,
+   only the walkdown bench's were rerun at half the maximum step (scratch ``signoff sim`` with
+   ``ILMCAP_STEP_SCALE=0.5``, 2026-12-24), so the other figures of that run rest on the step
+   checks of earlier commits. Every whole-converter run of the sign-off run printed
+   low_half_fires = 0.
 
 Co-simulation hung in a folder with capitals
    A ``.ci/run`` on commit 98cf661 in a scratch clone under /tmp/ci_final.TUwv hung in the

@@ -9,7 +9,9 @@ work orders that followed it. S1 and S2 come from a second reading of the plan, 
 simulation either. Findings from D1 on were made here while the circuits were built.
 
 The result column names the run that shows it. "Sign-off run" means the run of ``.ci/run`` on
-a clean clone on 2026-12-24 at commit 60ec2ba, which ran ``signoff run`` on both configurations,
+a clean clone on 2026-12-24 at commit f142d87, whose ``signoff run signoff/ilmcap.toml`` ended
+SIGNOFF FAIL on one item (vout_1u at fast_hot, 3.3 V, now in signoff/pending) and was followed by
+``signoff run signoff/core.toml`` on the same clone (SIGNOFF PASS),
 with every whole-converter bench on the extracted core (the drawn core is judged in
 ``signoff/core.toml``). The
 figures of its runs are read from their own logs. A row that is still open
@@ -31,7 +33,7 @@ says so and stands in signoff/pending.
      - Serious
      - Cout is 800 pF (cap_mim_m3_1), ripple budgeted as 2·q_out/Cout = 83 mV.
      - ripple_20u at Vin 3.3 V, every corner (regulation bench)
-     - Met over eight switching cycles: at most 50.2 mV, fast_hot, 3.3 V (sign-off run).
+     - Met over eight switching cycles: at most 55.2 mV, fast_hot, 3.3 V (sign-off run).
    * - R2
      - Adjacent oscillator codes 2.2 apart at 3.0 V, 20 µA make the loop hunt over codes 9 to 11.
      - Serious
@@ -48,7 +50,7 @@ says so and stands in signoff/pending.
      - ``ready`` rises only when vout ≥ 1.3 V and vin ≥ 1.5·vout + 0.3 V, and falls below about
        1.15 V.
      - startup at every corner (10 µs and 100 µs ramps), slow_ramp_ready (10 ms ramps)
-     - Met: the output ends at 1.425 V or more after every ramp at every corner, the ramp from
+     - Met: the output ends at 1.424 V or more after every ramp at every corner, the ramp from
        an unpowered chip included (sign-off run). Ready rises with vin at least 0.052 V above the
        condition on 10 ms ramps (slow_ramp bench).
    * - R4
@@ -68,9 +70,10 @@ says so and stands in signoff/pending.
      - ``ready`` falls below about 1.15 V, which restarts the start-up path and resets the
        sequencer to code 11. A static ``floor`` bounds the lowest code.
      - load_step (stretch) at floor 0, with the figure at floor 8 beside it (step bench)
-     - Open (stretch): lowest output 1.218 V at floor 0 and 1.453 V at floor 8, typical
-       (sign-off run), as the loop model foresaw. At half the step floor 0 gives 1.142 V, so that
-       figure does not hold (signoff/pending). The first cut's 1.434 V rested on phantom fires.
+     - Open (stretch): lowest output 1.145 V at floor 0 and 1.425 V at floor 8, typical
+       (sign-off run), as the loop model foresaw. Before the idle capacitor bits were held at
+       ground floor 0 gave 1.218 V, and 1.142 V at half the step, so that figure does not hold;
+       the new one was not rerun at half the step (signoff/pending). The first cut's 1.434 V rested on phantom fires.
    * - R6
      - A 1.8 V transmission gate at a 0.9 V tap is subthreshold at slow_cold, and the tap settles
        in milliseconds.
@@ -85,8 +88,9 @@ says so and stands in signoff/pending.
      - Every run starts regulated at the code that its load needs and stops on its last counted
        cycle. Each bench has a CPU budget.
      - the CPU table in the design notes, and CI's own time
-     - Met: 154.4 core-minutes for both configurations with the model and logic, against 180
-       (sign-off run, design notes).
+     - Met by the per-bench table only: about 179 core-minutes with the model, the logic and the
+       walkdown bench, against 180 (design notes). The clean-clone runs of commits f142d87 and
+       d2dbf7f counted 205 and 208 core-minutes with scratch runs beside them.
    * - R8
      - The deliverable current at slow_cold was overstated: 80 ns phase time constants leave
        24 to 27 µA at code 11.
@@ -95,15 +99,15 @@ says so and stands in signoff/pending.
      - phase1_time_constant, phase2_time_constant, oscillator_code11 at every corner, and vout_20u
        at slow_cold, 2.7 V
      - Met on the schematic: tau1 35.3 ns, tau2 25.6 ns at slow_cold (switches bench, sign-off
-       run). Code 11 runs at 3.95 MHz or more over 20 mismatch samples, and the drawn core at
-       3.43 MHz or more (sign-off run).
+       run). Code 11 runs at 3.90 MHz or more over 20 mismatch samples, and the drawn core at
+       3.40 MHz or more (sign-off run).
    * - R9
      - Coding the oscillator's range in current draws 320 nA of ramp current at code 5 and costs
        the 1 µA efficiency.
      - Minor
      - Capacitor bits for codes 0 to 7 at the 10 nA bias, mirror bits only for codes 8 to 11.
      - efficiency_1u and quiescent at typical
-     - Met: 58.8% at 1 µA and 57.1 nA at zero load, typical (sign-off run).
+     - Met: 62.5% at 1 µA and 46.8 nA at zero load, typical (sign-off run).
    * - V1
      - The comparator's hold latch flipped by itself within one long time step, so fires started
        in the clock's low half (149 against 24 real cycles in 250 µs at 1 µA).
@@ -130,8 +134,9 @@ says so and stands in signoff/pending.
      - Serious
      - Measured again after V1 and D7.
      - efficiency_1u, vout_1u, loop_settles, quiescent
-     - Met: 58.8%, 1.467 to 1.506 V, 2 codes, 57.1 nA (sign-off run). No per-block current bench
-       was needed.
+     - 62.5%, 2 codes and 46.8 nA met; vout_1u 1.456 to 1.503 V, open at fast_hot, 3.3 V,
+       where a start artefact of the bench reads 4 mV under the limit (sign-off run,
+       signoff/pending). No per-block current bench was needed.
    * - V4
      - Only the bottom plates of C1 and C2 carried an estimated wire load.
      - Serious
@@ -290,7 +295,7 @@ says so and stands in signoff/pending.
        sit beside its capacitors, and the ramp and starve boost are wider (design notes).
      - core_decided (``signoff/core.toml``), and every whole-converter bench, which simulates the
        extracted core
-     - Fixed: code 11 at 3.70, 3.43 and 3.58 MHz at typical, slow_cold and fast_hot, every
+     - Fixed: code 11 at 3.67, 3.40 and 3.57 MHz at typical, slow_cold and fast_hot, every
        decision right (sign-off run), after the clock was routed away from the trigger (D18).
    * - D11
      - S4's well floated 0.40 V below its source at slow_cold, 2.7 V in phase 2.
@@ -310,7 +315,7 @@ says so and stands in signoff/pending.
      - Serious
      - A starve boost from code 5 up, and mirror bits 8% wider.
      - oscillator_code11, code11_frequency
-     - Fixed at the corners and over 20 mismatch samples, the lowest at 3.95 MHz (sign-off run),
+     - Fixed at the corners and over 20 mismatch samples, the lowest at 3.90 MHz (sign-off run),
        after the ramp grew to six units with the trigger change of the low-supply crossings (W4).
    * - D14
      - Yosys re-encoded the sequencer's history register one-hot. With ``ready`` released inside
@@ -328,7 +333,7 @@ says so and stands in signoff/pending.
      - The model takes the lag of a clocked comparator and the late phase 2 charge into the mean
        (design notes, Model and trim search).
      - model_agreement, model_agreement_corners
-     - Fixed: within 3.0 mV at typical (sign-off run).
+     - Fixed: 3.8 mV at typical, 4.1 mV at most over the corners (sign-off run).
    * - D16
      - The whole-converter figures rested on the schematic comparator and oscillator while the
        drawn core missed its own row.
@@ -365,7 +370,7 @@ says so and stands in signoff/pending.
      - Serious
      - A follower charges the bias node while ``ready`` is low.
      - startup cold run, startup_cold_low
-     - Fixed: at least 1.338 V after ``ready`` (sign-off run).
+     - Fixed: at least 1.340 V after ``ready`` (sign-off run).
    * - D20
      - Adjacent ratios rested on one fixed-seed mismatch draw: new draws gave ratio_max 2.216,
        and the old oscillator 2.224 over 40 samples.
@@ -373,7 +378,7 @@ says so and stands in signoff/pending.
      - Four reference and dump diodes, Xnref and the select bits four times wider, and the
        starve boost in two steps (design notes).
      - ratio_min, ratio_max, code11_frequency (20 samples), oscillator ratio rows
-     - Fixed: ratios 1.71 to 2.10 over 20 samples (sign-off run) and 1.710 to 2.097 over 40
+     - Fixed: ratios 1.71 to 2.09 over 20 samples (sign-off run) and 1.710 to 2.097 over 40
        (ratios bench, 2026-12-24).
    * - D21
      - The regulation bench's trim trials read an output still settling from 1.5 V, so at
@@ -389,7 +394,7 @@ says so and stands in signoff/pending.
      - A weak pull-up keeper on the direction node: a minimum switch on ``b`` in series with a
        long device held on. A two-sided keeper stalled the clock at 1.15 V, ss, −40 °C.
      - vout_1u, regulation_low_half_fires, ``make crossings``
-     - Fixed: the 1 µA output at typical, 3.3 V is 1.501 V with no fire in the clock's low half
+     - Fixed: the 1 µA output at typical, 3.3 V is 1.497 V with no fire in the clock's low half
        (sign-off run), and every crossing is met (ratios bench, commit c98a48e, design notes).
    * - D23
      - With the keeper, the oscillator and ratios benches' trapezoidal steps of up to 1 µs made
@@ -427,9 +432,8 @@ says so and stands in signoff/pending.
        SIGNOFF PASS on both configurations, exit 0, with every figure equal to the sign-off
        run's (commit 530f0be, 2026-12-24).
    * - D27
-     - A code step where the trigger switched pulled the ramp into the hysteresis band; the
-       clock stopped or chattered at 1 µA.
+     - A code step pulled the ramp into the hysteresis band; the clock stopped or chattered.
      - Serious
-     - Idle capacitor bits held at ground; base capacitor L 1.6.
+     - Idle bits held at ground, base capacitor L 1.6.
      - walkdown rows
-     - Fixed (sign-off run).
+     - Fixed; vout_1u at fast_hot, 3.3 V then missed (sign-off run, pending).
