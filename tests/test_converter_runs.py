@@ -7,7 +7,8 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 import converter_runs  # noqa: E402
-from converter_runs import RunError, execute, parse_figures, top_netlist, trim_bits  # noqa: E402
+from converter_runs import (SELECT_NETS, RunError, check_start, execute, parse_figures, ramp_node,  # noqa: E402
+                            regulated_start, top_netlist, trim_bits)
 
 
 MISSING_LOGIC = """* co-simulation file missing
@@ -85,6 +86,43 @@ class ParseFigures(unittest.TestCase):
     def test_nan_fails(self):
         with self.assertRaises(RunError):
             parse_figures("run_vout = nan\n", ("run_vout",))
+
+
+class RegulatedStart(unittest.TestCase):
+    def output(self, release, first_edge):
+        lines = []
+        for net in SELECT_NETS:
+            lines.append(f"release_{net} = {release.get(net, 0.0)}")
+            lines.append(f"first_edge_{net} = {first_edge.get(net, 0.0)}")
+        return "\n".join(lines) + "\n"
+
+    def test_selects_in_place_pass(self):
+        levels = {"cap0": 1.5, "cap1": 1.5, "cap2": 1.49}
+        check_start("run", self.output(levels, levels))
+
+    def test_late_select_fails(self):
+        print("converter runs: a select that reaches its start level after the ramp's release must stop the run")
+        with self.assertRaises(RunError):
+            check_start("run", self.output({"cap0": 1.5}, {"cap0": 1.5, "cap1": 1.5}))
+
+    def test_missing_reading_fails(self):
+        text = self.output({}, {}).replace("release_mirror0 = 0.0\n", "")
+        with self.assertRaises(RunError):
+            check_start("run", text)
+
+    def test_switch_on_the_drawn_ramp(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = os.path.join(folder, "cells.spice")
+            with open(netlist, "w") as handle:
+                handle.write("* extracted\nC1 xoscillator_ramp vss 1f\n")
+            self.assertEqual(ramp_node(netlist), "xdut.xcore.xoscillator_ramp")
+            deck = regulated_start(netlist, 1.5)
+            self.assertIn("sramp_hold xdut.xcore.xoscillator_ramp ramp_hold ramp_release 0 ramp_hold", deck)
+            self.assertIn(".ic v(vout)=1.5000 v(xdut.xcore.xoscillator_ramp)=0.3", deck)
+
+    def test_unreadable_netlist_fails(self):
+        with self.assertRaises(RunError):
+            ramp_node("/nonexistent/cells.spice")
 
 
 class TrimBits(unittest.TestCase):

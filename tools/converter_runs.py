@@ -25,10 +25,18 @@ TOP_CODE = 11
 
 # Oscillator ramp node and a start level below its lower threshold. The operating point puts a
 # relaxation oscillator at its balance point, from which the first edge takes a hundred
-# microseconds or more at low codes, so every run that starts regulated starts the ramp and the
-# top plates of its capacitor bits here.
-RAMP_NETS = ("ramp",) + tuple(f"ctop{bit}" for bit in range(7))
+# microseconds or more at low codes, so every run that starts regulated starts the ramp here.
+# d_cosim drives every sequencer output low in the operating point and steps the co-simulation
+# only after the first time step, so the start code's selects arrive a few nanoseconds into the
+# run, and its bits then join the ramp from their hold level, ground. A bench switch holds the
+# ramp at its start level until RAMP_RELEASE_S, so that the joined bits charge to it from the
+# bench's source, as they are at that level in a chip that runs at the start code. The slowest
+# join, bit 6 through about 3 kohm, takes about 4 ns a time constant.
 RAMP_START_V = 0.3
+RAMP_RELEASE_S = 50e-9
+
+# Sequencer selects of the macro, read at the ramp's release and at the first falling clock edge
+SELECT_NETS = tuple(f"cap{bit}" for bit in range(6, -1, -1)) + tuple(f"mirror{bit}" for bit in range(3, -1, -1))
 
 # Hold the charge tolerance at 0.1 fC. The default 10 fC exceeds the whole swing of any node
 # under about 7 fF, so a clock edge and a whole comparator decision could pass in one step that
@@ -138,23 +146,28 @@ xdut vin vout 0 vref ibias trim3 trim2 trim1 trim0 floor3 floor2 floor1 floor0 r
 """
 
 
-def transient(max_step, limit, cycles=None, arm="v(xdut.g1) > 2", table="run.txt", cold=False, probes=PROBES):
+def transient(max_step, limit, cycles=None, arm="v(xdut.g1) > 2", table="run.txt", cold=False, probes=PROBES,
+              regulated=False):
     """Control block that runs the transient and writes the probes to a table.
 
     With cycles, the run stops once S1's gate has fallen that many times after the arm
     condition first held, so that no run simulates a margin of time past its last cycle.
     The gate swings between ground and vin, and vin is at least 2.7 V once cycles run.
     A cold run starts every node at 0 V, as an unpowered chip does, with no operating point.
+    A regulated run, one that starts with regulated_start, also reads the selects for check_start.
     """
+    saved = " ".join(probes + tuple(f"v(xdut.{net})" for net in SELECT_NETS) if regulated else probes)
     probes = " ".join(probes)
     start = " uic" if cold else ""
-    lines = [".control", f"save {probes}"]
+    lines = [".control", f"save {saved}"]
     if cycles is not None:
         lines += [f"stop when {arm}", f"tran {max_step * STEP_SCALE:.4g} {limit:.5g}{start}",
                   f"repeat {cycles}", "delete all", "stop when v(xdut.g1) < 1", "resume",
                   "delete all", "stop when v(xdut.g1) > 2", "resume", "end"]
     else:
         lines.append(f"tran {max_step * STEP_SCALE:.4g} {limit:.5g}{start}")
+    if regulated:
+        lines += start_checks()
     lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {table} {probes}", ".endc", ".end", ""]
     return "\n" + "\n".join(lines)
 
@@ -180,8 +193,11 @@ def execute(folder, name, text):
     return result, seconds
 
 
-def run_ngspice(folder, name, text):
-    """Run one deck in folder and return the table it wrote and its CPU seconds."""
+def run_ngspice(folder, name, text, regulated=False):
+    """Run one deck in folder and return the table it wrote and its CPU seconds.
+
+    A regulated run's selects must be in place when its ramp is released (check_start).
+    """
     table = os.path.join(folder, f"{name}.txt")
     if os.path.exists(table):
         os.unlink(table)
@@ -190,6 +206,8 @@ def run_ngspice(folder, name, text):
         lowered = line.lower()
         if lowered.startswith("error") or "failed" in lowered or "timestep too small" in lowered:
             raise RunError(f"{name}: {line.strip()}")
+    if regulated:
+        check_start(name, result.stdout)
     try:
         waves = read_table(table)
     except (OSError, WaveformError) as error:
@@ -197,8 +215,8 @@ def run_ngspice(folder, name, text):
     return waves, seconds
 
 
-def ramp_start(netlist):
-    """Initial conditions for the oscillator's ramp nets, under the names that the netlist gives them.
+def ramp_node(netlist):
+    """The oscillator's ramp net under the name that the netlist gives it.
 
     Magic flattens the drawn core, so its nets read xoscillator_ramp; the schematic keeps the
     oscillator as a subcircuit.
@@ -208,8 +226,49 @@ def ramp_start(netlist):
             extracted = "xoscillator_ramp" in stream.read()
     except OSError as error:
         raise RunError(f"cannot read the cell netlist {netlist}: {error}") from error
-    prefix = "xdut.xcore.xoscillator_" if extracted else "xdut.xcore.xoscillator."
-    return " ".join(f"v({prefix}{net})={RAMP_START_V}" for net in RAMP_NETS)
+    return "xdut.xcore.xoscillator_ramp" if extracted else "xdut.xcore.xoscillator.ramp"
+
+
+def regulated_start(netlist, start_v):
+    """Deck lines that start the converter regulated: vout at start_v, the ramp at its start level.
+
+    The bench switch holds the ramp until RAMP_RELEASE_S and then opens for the rest of the run.
+    """
+    ramp = ramp_node(netlist)
+    release = RAMP_RELEASE_S
+    return f"""
+* Start regulated, with the ramp held at its start level until the start code's selects are in place
+.ic v(vout)={start_v:.4f} v({ramp})={RAMP_START_V}
+vramp_hold ramp_hold 0 {RAMP_START_V}
+sramp_hold {ramp} ramp_hold ramp_release 0 ramp_hold
+vramp_release ramp_release 0 pwl(0 1 {release:.4g} 1 {release + 1e-9:.4g} 0)
+.model ramp_hold sw(vt=0.5 ron=10 roff=1e13)
+"""
+
+
+def start_checks():
+    """Control lines that read every select at the ramp's release and at the first falling clock edge."""
+    lines = []
+    for net in SELECT_NETS:
+        lines.append(f"meas tran release_{net} find v(xdut.{net}) at={RAMP_RELEASE_S:.4g}")
+        lines.append(f"meas tran first_edge_{net} find v(xdut.{net}) when v(xdut.clk)=0.75 fall=1")
+    return lines
+
+
+def check_start(name, output):
+    """Fail a run whose selects at the ramp's release differ from those at its first falling clock edge.
+
+    The selects change only at falling clock edges, so those just before the first one are the
+    start code's, as the built sequencer decodes it. Each select is read as set above 0.75 V.
+    """
+    names = [f"{when}_{net}" for net in SELECT_NETS for when in ("release", "first_edge")]
+    try:
+        found = parse_figures(output, names)
+    except RunError as error:
+        raise RunError(f"{name}: {error}") from error
+    late = [net for net in SELECT_NETS if (found[f"release_{net}"] > 0.75) != (found[f"first_edge_{net}"] > 0.75)]
+    if late:
+        raise RunError(f"{name}: {', '.join(late)} not yet at the start code's level when the ramp is released")
 
 
 def settings():
@@ -236,11 +295,8 @@ def converter_run(name, vin, temp, load, trim, settle_cycles, measured_cycles, f
     text = preamble(header, netlist, top, temp, trim, floor) + f"""
 vbattery battery 0 {vin}
 iload vout 0 {load}
-
-* Start regulated, with the sequencer at its start code
-.ic v(vout)={start_v:.4f} {ramp_start(netlist)}
-""" + transient(max_step, limit, cycles)
-    waves, seconds = run_ngspice(folder, name, text)
+{regulated_start(netlist, start_v)}""" + transient(max_step, limit, cycles, regulated=True)
+    waves, seconds = run_ngspice(folder, name, text, regulated=True)
     try:
         figures = converter_figures(waves, settle_cycles, measured_cycles, load)
     except WaveformError as error:
@@ -261,11 +317,8 @@ def quiescent_run(name, vin, temp, intervals, max_step=50e-9, limit=2.6e-3, gap=
     top = top_netlist(folder, 0)
     text = preamble(header, netlist, top, temp, 8, 0) + f"""
 vbattery battery 0 {vin}
-
-* Start regulated at the lowest code
-.ic v(vout)={TARGET_V} {ramp_start(netlist)}
-""" + transient(max_step, limit)
-    waves, seconds = run_ngspice(folder, name, text)
+{regulated_start(netlist, TARGET_V)}""" + transient(max_step, limit, regulated=True)
+    waves, seconds = run_ngspice(folder, name, text, regulated=True)
     starts = cycle_starts(waves)
     bursts = [instant for index, instant in enumerate(starts) if index == 0 or instant - starts[index - 1] > gap]
     if len(bursts) < intervals + 2:
@@ -295,11 +348,8 @@ def step_run(name, vin, temp, floor, light, heavy, step_at, edge, after, max_ste
     text = preamble(header, netlist, top, temp, 8, floor) + f"""
 vbattery battery 0 {vin}
 iload vout 0 pwl(0 {light} {step_at:.5g} {light} {step_at + edge:.5g} {heavy})
-
-* Start regulated at the light load's code
-.ic v(vout)={TARGET_V} {ramp_start(netlist)}
-""" + transient(max_step, stop)
-    waves, seconds = run_ngspice(folder, name, text)
+{regulated_start(netlist, TARGET_V)}""" + transient(max_step, stop, regulated=True)
+    waves, seconds = run_ngspice(folder, name, text, regulated=True)
     time = waves.time
     output = waves["v(vout)"]
     before = [value for instant, value in zip(time, output) if step_at - 20e-6 <= instant <= step_at]
@@ -368,11 +418,8 @@ def walkdown_run(name, vin, temp, load, start_code, start_v, limit, max_step=10e
     text = preamble(header, netlist, top, temp, 8, 0) + f"""
 vbattery battery 0 {vin}
 iload vout 0 {load}
-
-* Start above the target, with the sequencer at its start code
-.ic v(vout)={start_v:.4f} {ramp_start(netlist)}
-""" + transient(max_step, limit)
-    waves, seconds = run_ngspice(folder, name, text)
+{regulated_start(netlist, start_v)}""" + transient(max_step, limit, regulated=True)
+    waves, seconds = run_ngspice(folder, name, text, regulated=True)
     time = waves.time
     try:
         half = 0.5 * time[-1]
