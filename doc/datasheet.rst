@@ -79,7 +79,7 @@ Operating conditions
 Performance
 -----------
 
-The figures come from the sign-off run of 2026-12-24 (``.ci/run`` on a clean clone, commit f142d87) of ``signoff/ilmcap.toml``, and ``signoff/core.toml`` run after it on the same clone. Transistor
+The figures come from the sign-off run of 2026-12-25 (``.ci/run`` on a clean clone, commit 4679598) of ``signoff/ilmcap.toml``, and ``signoff/core.toml`` run after it on the same clone. Transistor
 figures are simulated with the comparator and oscillator drawn and extracted as one core, and the
 other blocks on their schematics with junction areas and estimated wire loads. Model figures come from
 the Python model with parameters from block simulations of the same run. Each whole-converter
@@ -96,37 +96,37 @@ files (``make datasheet``).
      - fast_hot
      - Limit
    * - Output mean after trim, 20 µA, Vin 2.7 to 3.3 V
-     - 1.499 to 1.503 V
-     - 1.499 to 1.500 V
-     - 1.499 to 1.502 V
+     - 1.499 to 1.504 V
+     - 1.500 to 1.501 V
+     - 1.500 to 1.504 V
      - 1.46 to 1.54 V
    * - Output mean after trim, 1 µA, Vin 2.7 to 3.3 V
-     - 1.497 to 1.500 V
-     - 1.500 to 1.503 V
-     - 1.456 to 1.498 V (1.456 V at 3.3 V misses)
+     - 1.500 to 1.502 V
+     - 1.502 to 1.504 V
+     - 1.463 to 1.497 V
      - 1.46 to 1.54 V
    * - Output mean at 1 µA, 400 µs from code 6 through the light-load codes, Vin 2.7 to 3.3 V
-     - 1.499 to 1.504 V
+     - 1.499 to 1.503 V
      -
      -
      - 1.46 to 1.54 V
    * - Ripple at 20 µA over eight switching cycles, Vin 2.7 to 3.3 V
-     - 20 to 46 mV
-     - 19 to 45 mV
-     - 23 to 55 mV
+     - 19 to 47 mV
+     - 18 to 50 mV
+     - 19 to 55 mV
      - at most 100 mV
    * - Efficiency at 20 µA, Vin 3.0 V
-     - 67.7%
-     - 67.4%
-     - 64.5%
+     - 64.3%
+     - 68.2%
+     - 65.0%
      - at least 55%
    * - Efficiency at 1 µA, Vin 3.0 V
-     - 62.5%
-     - 69.6%
-     - 43.6%
+     - 63.0%
+     - 63.1%
+     - 46.1%
      - at least 45% at typical
    * - Input current at zero load, bias included
-     - 46.8 nA
+     - 46.7 nA
      -
      -
      - at most 200 nA
@@ -137,14 +137,14 @@ files (``make datasheet``).
      - 1.455 V
      - 1.40 to 1.60 V
    * - Lowest output, 1 to 20 µA step, floor 0 and floor 8
-     - 1.145 V and 1.425 V
+     - 1.116 V and 1.429 V
      -
      -
      - 1.35 V (stretch)
    * - Model against transistors, output at 20 µA
      - 3.8 mV
-     - 4.1 mV
      - 2.9 mV
+     - 4.1 mV
      - at most 10 mV
    * - Efficiency at 1 µA, Vin 3.0 V (model)
      - 63.1%
@@ -226,13 +226,9 @@ attempts made on it (design notes).
 - The comparator's input noise, an estimate from ``.noise`` since ngspice has no periodic noise
   analysis, is 0.87 mV rms at typical (0.69 and 1.07 mV at slow_cold and fast_hot) against the
   plan's 0.5 mV, and the comparator takes 0.24 to 0.28 pJ a decision against 0.2 pJ.
-- The output mean at 1 µA, fast_hot and Vin 3.3 V is 1.456 V, 4 mV under 1.46 V, in a run that
-  starts at code 4 with every capacitor bit idle in its operating point, so that the first clock
-  edge comes late, and measures five cycles while the loop climbs to code 6; over 400 µs of the
-  settled loop at the same corner and Vin it is 1.497 V (walkdown bench, scratch run).
 - The oscillator draws 26.1 nA at code 0 at typical (26.0 and 30.2 nA at slow_cold and
   fast_hot) against the plan's 15 nA at low codes, mostly the cost of the reference diodes that hold its
   ratios over mismatch. The zero-load input current stays within its limit.
-- The load step at floor 0 bottoms at 1.145 V (1.218 V at the same step and 1.142 V at half the
-  step before the idle capacitor bits were held at ground) against the stretch aim of 1.35 V. Use a floor of 8
+- The load step at floor 0 bottoms at 1.116 V (1.194 V at half the maximum step) against the
+  stretch aim of 1.35 V. Use a floor of 8
   where a 20 µA step can come without warning.

@@ -781,8 +781,8 @@ Each fire counted twice
 Oscillator started from its balance point
    The operating point puts a relaxation oscillator at its balance point, and at low codes the
    first edge came 134 µs (code 4) and 691 µs (code 0) after the start, while the output drooped
-   by 180 mV. Runs that start regulated set the ramp and the top plates of the capacitor bits to
-   0.3 V by ``.ic``, below the lower threshold.
+   by 180 mV. Runs that start regulated set the ramp to 0.3 V by ``.ic``, below the lower
+   threshold, and hold it there for the first 50 ns (Selects arrived after a regulated start).
 
 Clock edges cost the run
    With ``chgtol=1e-16`` each clock edge takes 190 to 400 time points within 10 ns of it (median
@@ -913,18 +913,40 @@ Code step left the trigger at mid-rail
    never meets in use, where the sequencer starts at code 11 with every bit idle and bits join
    only at falling clock edges. The walkdown bench at fast_hot, which measures the settled loop
    over 400 µs, gives 1.4970 V at Vin 3.3 V and 1.4994 V at 3.0 V, with periods from 0.87 to
-   1.18 times their code's (scratch ``signoff sim``). This is attempt 1 on that figure, which
-   found its cause; a regulated start with the start code's selects in place from the operating
-   point is not built yet, and the row stands in signoff/pending. The same start comes in every
-   run that starts regulated at code 6 or lower: the other 1 µA runs of the regulation bench,
-   the zero-load run and the load step at floor 0. Their figures in the sign-off run of commit
-   f142d87 (quiescent 46.8 nA against 57.1 nA before, the load step at floor 0 1.145 V against
-   1.218 V) include that late first edge, and how much of each change it makes has not been
-   measured. ``make step-check`` was not run on commit f142d87: of the whole-converter figures,
-   only the walkdown bench's were rerun at half the maximum step (scratch ``signoff sim`` with
-   ``ILMCAP_STEP_SCALE=0.5``, 2026-12-24), so the other figures of that run rest on the step
-   checks of earlier commits. Every whole-converter run of the sign-off run printed
-   low_half_fires = 0.
+   1.18 times their code's (scratch ``signoff sim``). That was attempt 1 on the figure, which
+   found its cause; the next note gives the fix and the figures since. Every whole-converter run
+   of the sign-off run of commit f142d87 printed low_half_fires = 0.
+
+Selects arrived after a regulated start
+   d_cosim drives every output of the co-simulated sequencer low in the operating point and
+   steps Icarus only once the first time step is accepted, so the start code that
+   benches/sequencer_cosim.sv sets at time zero reaches the selects about 1 ns into the run. Low
+   selects are code 7's, so every run that starts regulated at another code began with the
+   wrong bits on the ramp: at code 6 or lower the start code's bits joined from ground and
+   pulled the ramp from 0.3 V to 0.01 V (previous note), and at codes 8 to 11 the mirror bits
+   came on only then. No select can be set in the operating point from the bench's side, since
+   d_cosim sets its outputs there itself.
+   Fix (attempt 2 on vout_1u at fast_hot, Vin 3.3 V; no change to the circuit): a bench switch
+   (10 Ω, 1e13 Ω off) ties the ramp to a 0.3 V source until 50 ns into the run and then opens for
+   the rest of it, so the joined bits charge to the ramp's start level through their join
+   switches (about 4 ns a time constant for bit 6) and the idle bits stay at ground, as in a
+   chip running at the start code. Each regulated run reads every select at the release and at
+   the first falling clock edge, before which no select can change, and fails where the two
+   differ (tools/converter_runs.py, check_start). In the 1 µA run at fast_hot, Vin 3.3 V the
+   first rising clock edge now comes at 22.9 µs, about the 22.3 µs of code 4's low half there,
+   against 28.8 µs. The output still droops, to 1.427 V: the bench starts at code 4, and the
+   output falls while every code 4 period fires, so the loop climbs to code 6 within the window, and its five counted cycles read 1.4626 V, 1.4626 V again at half the maximum step
+   (scratch ``signoff sim`` of the regulation bench at fast_hot, Vin 3.3 V, at both steps,
+   2026-12-25). The sign-off run of commit 4679598 (``.ci/run`` on a clean clone, empty HOME,
+   2026-12-25) gives vout_1u from 1.4626 to 1.5043 V at every corner and Vin, so the row met and
+   left signoff/pending. The same run moved other regulated figures: efficiency_20u at typical
+   67.7 to 64.3% (the eight counted cycles now fall on another part of the code 9 and 10 pattern,
+   and the output rises 3.8 mV across them, energy that the figure counts as lost), efficiency_1u
+   62.5 to 63.0%, quiescent 46.8 to 46.7 nA, the load step at floor 0 1.145 to 1.116 V and at floor
+   8 1.425 to 1.429 V, walkdown_1u 1.4994, 1.5003 and 1.5036 V to 1.4991, 1.5009 and 1.5029 V and
+   the walkdown periods to 0.833 to 1.234 times their code's. The walkdown bench at fast_hot,
+   Vin 3.3 V gives 1.4967 V at codes 5 to 7, periods 0.930 to 1.191 times their code's (scratch
+   ``signoff sim`` of commit 4679598, 2026-12-25).
 
 Co-simulation hung in a folder with capitals
    A ``.ci/run`` on commit 98cf661 in a scratch clone under /tmp/ci_final.TUwv hung in the
@@ -1192,6 +1214,22 @@ within 0.06 mV, the cold run's lowest output and bias node included, and the loa
 before the step sets the code from which the loop climbs, and the figure has moved between
 0.99 and 1.22 V over the sign-off runs of the last designs; it stands in signoff/pending. No run
 counted a fire in the clock's low half.
+
+``make step-check`` ran on commit 4679598, with the idle bits held at ground and the ramp held
+for 50 ns at each regulated start, for the converter, regulation, quiescent, step and walkdown
+benches (``tools/step_check.py --bench ...`` in the clone of that commit's sign-off run,
+2026-12-25, ``build/step_check/report.txt``). Start-up, whose runs start from a Vin ramp, which
+this commit does not change, was left out; it was last checked on commit c98a48e, before the
+idle bits were held at ground. Every figure but one held: the
+converter at typical and slow_cold (outputs within 0.01 mV, efficiencies within 0.19 points),
+the regulation bench at Vin 3.0 V (outputs within 0.04 mV, efficiencies within 0.22 points, at
+typical and slow_cold), quiescent (46.725 to 46.730 nA, no bound), the load step at floor 8
+(1.42860 to 1.42943 V) and the walkdown runs at Vin 2.7 and 3.0 V (means within 0.03 mV,
+efficiencies within 0.20 points, period ratios within 0.0003). The load step's lowest output at
+floor 0 again did not hold: 1.11606 V at 10 ns and 1.19399 V at 5 ns. The regulation bench at
+fast_hot, Vin 3.3 V, which the check does not list, was run by hand at both steps (``signoff sim``
+with ``ILMCAP_STEP_SCALE=0.5``): 1.46261 V at 1 µA at both. No run counted a fire in the clock's
+low half.
 
 Crossings
 ---------
@@ -1462,6 +1500,16 @@ made while ``make step-check`` used five more cores, took 156 user-minutes and 3
 as each run took 15 to 25% more CPU on the shared machine. An earlier run with the extracted
 core, before the clock was routed away from the trigger, took 183 user-minutes: the bursts of
 clock edges at codes 5 to 7 had doubled the cost of the light-load runs.
+
+The ``.ci/run`` of commit 4679598 on a fresh clone (2026-12-25), the first with the ramp held
+for 50 ns at each regulated start, took 32.3 minutes and counted 180.0 core-minutes, with a
+scratch regulation run at half the step on one more core for about 20 minutes. It stopped after
+``signoff/ilmcap.toml``, which failed on the stale vout_1u row of signoff/pending, so
+``signoff/core.toml`` was run after it on the same clone (2.3 minutes, 7.3 core-minutes). Its
+benches printed 56.9 core-minutes for the regulation runs (254 to 619 s a run), 5.4 for the
+zero-load run, 8.1 for the load step and 22.1 for the walkdown runs (337 to 584 s), against
+48.8, 7.5, 9.4 and 26.1 in the table; the held ramp adds 50 ns to runs of 100 µs or more, so the
+table stands.
 
 Layout
 ------

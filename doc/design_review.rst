@@ -9,9 +9,9 @@ work orders that followed it. S1 and S2 come from a second reading of the plan, 
 simulation either. Findings from D1 on were made here while the circuits were built.
 
 The result column names the run that shows it. "Sign-off run" means the run of ``.ci/run`` on
-a clean clone on 2026-12-24 at commit f142d87, whose ``signoff run signoff/ilmcap.toml`` ended
-SIGNOFF FAIL on one item (vout_1u at fast_hot, 3.3 V, now in signoff/pending) and was followed by
-``signoff run signoff/core.toml`` on the same clone (SIGNOFF PASS),
+a clean clone on 2026-12-25 at commit 4679598, whose ``signoff run signoff/ilmcap.toml`` ended
+SIGNOFF FAIL only on signoff/pending's row for vout_1u, which the run met and which is gone since,
+and was followed by ``signoff run signoff/core.toml`` on the same clone (SIGNOFF PASS),
 with every whole-converter bench on the extracted core (the drawn core is judged in
 ``signoff/core.toml``). The
 figures of its runs are read from their own logs. A row that is still open
@@ -70,10 +70,9 @@ says so and stands in signoff/pending.
      - ``ready`` falls below about 1.15 V, which restarts the start-up path and resets the
        sequencer to code 11. A static ``floor`` bounds the lowest code.
      - load_step (stretch) at floor 0, with the figure at floor 8 beside it (step bench)
-     - Open (stretch): lowest output 1.145 V at floor 0 and 1.425 V at floor 8, typical
-       (sign-off run), as the loop model foresaw. Before the idle capacitor bits were held at
-       ground floor 0 gave 1.218 V, and 1.142 V at half the step, so that figure does not hold;
-       the new one was not rerun at half the step (signoff/pending). The first cut's 1.434 V rested on phantom fires.
+     - Open (stretch): lowest output 1.116 V at floor 0 and 1.429 V at floor 8, typical
+       (sign-off run), as the loop model foresaw (signoff/pending). At half the step floor 0 gives
+       1.194 V, so that figure does not hold (``make step-check``). The first cut's 1.434 V rested on phantom fires.
    * - R6
      - A 1.8 V transmission gate at a 0.9 V tap is subthreshold at slow_cold, and the tap settles
        in milliseconds.
@@ -90,7 +89,8 @@ says so and stands in signoff/pending.
      - the CPU table in the design notes, and CI's own time
      - Met by the per-bench table only: about 179 core-minutes with the model, the logic and the
        walkdown bench, against 180 (design notes). The clean-clone runs of commits f142d87 and
-       d2dbf7f counted 205 and 208 core-minutes with scratch runs beside them.
+       d2dbf7f counted 205 and 208 core-minutes with scratch runs beside them, and that of
+       4679598 180.0 without signoff/core.toml.
    * - R8
      - The deliverable current at slow_cold was overstated: 80 ns phase time constants leave
        24 to 27 µA at code 11.
@@ -107,7 +107,7 @@ says so and stands in signoff/pending.
      - Minor
      - Capacitor bits for codes 0 to 7 at the 10 nA bias, mirror bits only for codes 8 to 11.
      - efficiency_1u and quiescent at typical
-     - Met: 62.5% at 1 µA and 46.8 nA at zero load, typical (sign-off run).
+     - Met: 63.0% at 1 µA and 46.7 nA at zero load, typical (sign-off run).
    * - V1
      - The comparator's hold latch flipped by itself within one long time step, so fires started
        in the clock's low half (149 against 24 real cycles in 250 µs at 1 µA).
@@ -134,9 +134,8 @@ says so and stands in signoff/pending.
      - Serious
      - Measured again after V1 and D7.
      - efficiency_1u, vout_1u, loop_settles, quiescent
-     - 62.5%, 2 codes and 46.8 nA met; vout_1u 1.456 to 1.503 V, open at fast_hot, 3.3 V,
-       where a start artefact of the bench reads 4 mV under the limit (sign-off run,
-       signoff/pending). No per-block current bench was needed.
+     - 63.0%, 2 codes and 46.7 nA met; vout_1u 1.463 to 1.504 V met (sign-off run). No
+       per-block current bench was needed.
    * - V4
      - Only the bottom plates of C1 and C2 carried an estimated wire load.
      - Serious
@@ -176,7 +175,8 @@ says so and stands in signoff/pending.
        2026-12-23). The 20 µA runs moved to a 10 ns step for it (design notes). On the extracted
        core every figure held again on commits 91a9894 and 45bd237, and on c98a48e, with the
        oscillator's keeper, every figure but the load step's floor 0 low point, a stretch figure
-       that went from 1.218 to 1.142 V (design notes, Step halving; signoff/pending).
+       that went from 1.218 to 1.142 V, and so on 4679598 (1.116 to 1.194 V), start-up left out
+       (design notes, Step halving; signoff/pending).
    * - W3
      - A cure for V1 that works only by a 5 ns cap everywhere would not fit the budget.
      - Serious
@@ -284,7 +284,8 @@ says so and stands in signoff/pending.
      - The operating point starts a relaxation oscillator at its balance point, and the first
        edge came 134 µs (code 4) and 691 µs (code 0) after the start.
      - Serious (light-load figures)
-     - Runs that start regulated set the ramp below its lower threshold by ``.ic``.
+     - Runs that start regulated set the ramp below its lower threshold by ``.ic`` and hold it
+       there for 50 ns (D28).
      - efficiency_1u, vout_1u, quiescent
      - Fixed.
    * - D10
@@ -436,4 +437,11 @@ says so and stands in signoff/pending.
      - Serious
      - Idle bits held at ground, base capacitor L 1.6.
      - walkdown rows
-     - Fixed; vout_1u at fast_hot, 3.3 V then missed (sign-off run, pending).
+     - Fixed: walkdown rows met (sign-off run).
+   * - D28
+     - Selects sit low in the operating point, so regulated starts began with wrong bits;
+       vout_1u read 1.456 V.
+     - Serious
+     - Ramp held at 0.3 V for 50 ns; selects checked at release.
+     - every regulated run
+     - Fixed: vout_1u met (sign-off run).

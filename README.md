@@ -24,53 +24,52 @@ the power switches are g5v0d10v5 devices.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on
-2026-12-24 (commit f142d87, the sign-off run). Its `signoff run signoff/ilmcap.toml` ended
-SIGNOFF FAIL on one item, vout_1u at fast_hot and Vin 3.3 V, which now stands in
-signoff/pending, and `signoff run signoff/core.toml` was then run on the same clone and ended
-SIGNOFF PASS. `.ci/run` of commit d2dbf7f, which lists that item, then ended SIGNOFF OPEN and
-SIGNOFF PASS with exit 0 on a fresh clone, with all 248 figures equal to those of that run. The converter's figures are simulated with the comparator and
+2026-12-25 (commit 4679598, the sign-off run). Its `signoff run signoff/ilmcap.toml` ended
+SIGNOFF FAIL only because signoff/pending still listed vout_1u, which the run met at every
+corner and Vin; that row is gone since. `signoff run signoff/core.toml` was then run on the same
+clone and ended SIGNOFF PASS. The converter's figures are simulated with the comparator and
 oscillator drawn as one core and extracted (see Layout), and the other blocks on their
 schematics: transistors with junction areas and estimated wire loads on every net. Each whole-converter run
-but the start-up ramps starts regulated, every run stops on its last counted switching cycle, and
-a run counts only with no fire in the clock's low half. Unmet rows stand in signoff/pending with their reasons, and the datasheet
+but the start-up ramps starts regulated at a code that the bench picks, with the start code's
+selects in place before the oscillator's ramp is let go; every run stops on its last counted
+switching cycle, and a run counts only with no fire in the clock's low half. Unmet rows stand in signoff/pending with their reasons, and the datasheet
 (doc/datasheet.rst) lists every row at every corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | regulates_typical, output mean at the centre trim code, 20 µA | 1.46 to 1.54 V | 1.501 V | | | met |
-| regulates, the same at every corner | 1.40 to 1.60 V | 1.501 V | 1.499 V | 1.504 V | met |
+| regulates, the same at every corner | 1.40 to 1.60 V | 1.501 V | 1.500 V | 1.502 V | met |
 | loop_settles, codes visited over the converter bench's cycles | at most 2 | 2 | 2 | 2 | met |
-| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.499 / 1.500 / 1.503 V | 1.500 / 1.500 / 1.499 V | 1.499 / 1.499 / 1.502 V | met |
-| ripple_20u, ripple at 20 µA over eight switching cycles, 2.7 / 3.0 / 3.3 V | at most 100 mV | 20 / 34 / 46 mV | 19 / 36 / 45 mV | 25 / 23 / 55 mV | met |
-| efficiency_20u, 3.0 V | at least 55% | 67.7% | 67.4% | 64.5% | met |
-| vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.500 / 1.499 / 1.497 V | 1.501 / 1.503 / 1.500 V | 1.496 / 1.498 / 1.456 V | missed at fast_hot, 3.3 V (signoff/pending) |
-| efficiency_1u, 3.0 V | at least 45% | 62.5% | | | met |
-| quiescent, zero load, bias included | at most 200 nA | 46.8 nA | | | met |
+| vout_20u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.499 / 1.501 / 1.504 V | 1.500 / 1.501 / 1.501 V | 1.500 / 1.504 / 1.500 V | met |
+| ripple_20u, ripple at 20 µA over eight switching cycles, 2.7 / 3.0 / 3.3 V | at most 100 mV | 19 / 29 / 47 mV | 18 / 35 / 50 mV | 19 / 24 / 55 mV | met |
+| efficiency_20u, 3.0 V | at least 55% | 64.3% | 68.2% | 65.0% | met |
+| vout_1u after trim, 2.7 / 3.0 / 3.3 V | 1.46 to 1.54 V | 1.500 / 1.502 / 1.501 V | 1.502 / 1.503 / 1.504 V | 1.496 / 1.497 / 1.463 V | met |
+| efficiency_1u, 3.0 V | at least 45% | 63.0% | | | met |
+| quiescent, zero load, bias included | at most 200 nA | 46.7 nA | | | met |
 | startup, lowest output after 10 µs and 100 µs Vin ramps and a 10 µs ramp from an unpowered chip into 20 µA | 1.40 to 1.60 V | 1.500 V | 1.424 V | 1.455 V | met |
 | trim_search, search against the exhaustive best code, 20 samples (model) | at most 1 code | 0 in every sample | | | met |
 | model_agreement, model against transistors at 20 µA (model) | at most 10 mV | 3.8 mV | | | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 9.81 ns, 0.29 ns | | | met |
-| load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 1.145 V | | | stretch, missed |
+| load_step (stretch), lowest output, 1 to 20 µA, floor 0 | at least 1.35 V | 1.116 V | | | stretch, missed |
 | model_efficiency_1u (stretch, model) | at least 60% | 63.1% | | | stretch, met |
 
 The regulation bench's own trim search chose code 8 at every corner. The efficiency at 1 µA is
-62.5% at typical, 69.6% at slow_cold and 43.6% at fast_hot, where no row holds it. The model
-gives 63.1% at typical. At fast_hot and Vin 3.3 V the 1 µA output, 1.456 V with 83 mV of ripple
-over its five counted cycles, misses its limit by 4 mV. That run starts regulated at code 4,
-but the co-simulated sequencer leaves every capacitor bit idle in the operating point, so code
-4's bits join the ramp at the start from ground, their hold level; the first clock edge comes
-7.5 µs late and the output droops to 1.419 V before the window while the loop climbs to code 6.
-In use the sequencer starts at code 11 and bits join only at falling clock edges. The walkdown bench's 400 µs run of the settled loop at fast_hot and Vin 3.3 V gives 1.497 V
-(scratch run, design notes, Code step left the trigger at mid-rail).
+63.0% at typical, 63.1% at slow_cold and 46.1% at fast_hot, where no row holds it. The model
+gives 63.1% at typical. At fast_hot and Vin 3.3 V the 1 µA output reads 1.463 V with 80 mV of
+ripple: that run starts at code 4, below the codes 5 to 7 that the loop settles at there, and
+its five counted cycles hold the climb from a droop to 1.427 V. It read the same at half the
+maximum step (scratch `signoff sim`, 2026-12-25). The walkdown bench's 400 µs run of the settled
+loop at that corner and Vin gives 1.497 V at codes 5 to 7 (scratch `signoff sim` of commit
+4679598, 2026-12-25; design notes, Selects arrived after a regulated start).
 
 The project adds its own rows beside the locked ones, all met in the sign-off run unless stated:
 
 | Rows | Figure |
 |---|---|
 | low_half_fires of the converter, regulation, quiescent, step, startup, walkdown and model runs | 0 in every run |
-| walkdown_1u, output mean at 1 µA over 400 µs that start at code 6 above the target, typical, 2.7 / 3.0 / 3.3 V | 1.499 / 1.500 / 1.504 V, against 1.46 to 1.54 V |
-| walkdown_period_longest, walkdown_period_shortest, clock periods against their code's median in the same runs | 1.229 at most (limit 1.5), 0.909 at least (limit 0.5) |
+| walkdown_1u, output mean at 1 µA over 400 µs that start at code 6 above the target, typical, 2.7 / 3.0 / 3.3 V | 1.499 / 1.501 / 1.503 V, against 1.46 to 1.54 V |
+| walkdown_period_longest, walkdown_period_shortest, clock periods against their code's median in the same runs | 1.234 at most (limit 1.5), 0.833 at least (limit 0.5) |
 | switch_junctions, bottom_plate_dip | junctions at most 0.19 V forward, C1's bottom plate at least −0.12 V |
 | slow_ramp_peak, slow_ramp_ready (10 ms ramps) | peak at most 1.451 V, vin at least 0.052 V past the ready condition |
 | oscillator_code11, oscillator ratios, runts | 4.28 MHz or more, ratios 1.75 to 2.04, no runt |
@@ -78,7 +77,7 @@ The project adds its own rows beside the locked ones, all met in the sign-off ru
 | comparator_decision at 1 mV | 7.5 ns at most |
 | divider settling, codes 0 and 15 | 0.072 µs at most |
 | phase time constants | at most 35.3 and 25.6 ns (slow_cold) |
-| model_agreement_corners | 3.8, 4.1 and 2.9 mV |
+| model_agreement_corners | 3.8, 2.9 and 4.1 mV at typical, slow_cold and fast_hot |
 | comparator_offset, 20 samples | σ 2.84 mV |
 | trim_reach, 20 samples | 4.45 mV at most |
 | oscillator ratios, 20 samples | 1.71 to 2.09 |
