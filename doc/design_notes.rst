@@ -1509,7 +1509,9 @@ scratch regulation run at half the step on one more core for about 20 minutes. I
 benches printed 56.9 core-minutes for the regulation runs (254 to 619 s a run), 5.4 for the
 zero-load run, 8.1 for the load step and 22.1 for the walkdown runs (337 to 584 s), against
 48.8, 7.5, 9.4 and 26.1 in the table; the held ramp adds 50 ns to runs of 100 µs or more, so the
-table stands.
+table stands. The ``.ci/run`` of commit fcd1855 on a fresh clone (2026-12-25), with nothing
+else running, took 36.6 minutes and counted 203.9 core-minutes with signoff/core.toml, and
+gave the same 248 figures.
 
 Layout
 ------

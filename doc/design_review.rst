@@ -90,7 +90,7 @@ says so and stands in signoff/pending.
      - Met by the per-bench table only: about 179 core-minutes with the model, the logic and the
        walkdown bench, against 180 (design notes). The clean-clone runs of commits f142d87 and
        d2dbf7f counted 205 and 208 core-minutes with scratch runs beside them, and that of
-       4679598 180.0 without signoff/core.toml.
+       fcd1855 203.9 with nothing beside it.
    * - R8
      - The deliverable current at slow_cold was overstated: 80 ns phase time constants leave
        24 to 27 µA at code 11.

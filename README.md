@@ -27,7 +27,9 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 2026-12-25 (commit 4679598, the sign-off run). Its `signoff run signoff/ilmcap.toml` ended
 SIGNOFF FAIL only because signoff/pending still listed vout_1u, which the run met at every
 corner and Vin; that row is gone since. `signoff run signoff/core.toml` was then run on the same
-clone and ended SIGNOFF PASS. The converter's figures are simulated with the comparator and
+clone and ended SIGNOFF PASS. `.ci/run` of commit fcd1855, which drops that row, then ended
+SIGNOFF PASS on both configurations with exit 0 on a fresh clone, with all 248 figures equal to
+those of that run. The converter's figures are simulated with the comparator and
 oscillator drawn as one core and extracted (see Layout), and the other blocks on their
 schematics: transistors with junction areas and estimated wire loads on every net. Each whole-converter run
 but the start-up ramps starts regulated at a code that the bench picks, with the start code's
