@@ -929,8 +929,12 @@ Selects arrived after a regulated start
    Fix (attempt 2 on vout_1u at fast_hot, Vin 3.3 V; no change to the circuit): a bench switch
    (10 Ω, 1e13 Ω off) ties the ramp to a 0.3 V source until 50 ns into the run and then opens for
    the rest of it, so the joined bits charge to the ramp's start level through their join
-   switches (about 4 ns a time constant for bit 6) and the idle bits stay at ground, as in a
-   chip running at the start code. Each regulated run reads every select at the release and at
+   switches and the idle bits stay at ground, as in a chip running at the start code. In a
+   200 ns probe of the zero-load deck at slow_cold, code 0, where all seven bits join, the selects
+   were in place 2 ns into the run, bit 0 was at 0.2943 V at 2 ns and bit 6, the largest and
+   slowest (about 6 ns a time constant), at 0.2997 V at 49 ns (ngspice on a copy of the deck,
+   2026-12-25). Open, the switch's 1e13 Ω passes under 0.15 pA, against the nanoampere ramp
+   currents that the 10 nA bias sets. Each regulated run reads every select at the release and at
    the first falling clock edge, before which no select can change, and fails where the two
    differ (tools/converter_runs.py, check_start). In the 1 µA run at fast_hot, Vin 3.3 V the
    first rising clock edge now comes at 22.9 µs, about the 22.3 µs of code 4's low half there,

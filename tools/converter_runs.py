@@ -31,7 +31,9 @@ TOP_CODE = 11
 # run, and its bits then join the ramp from their hold level, ground. A bench switch holds the
 # ramp at its start level until RAMP_RELEASE_S, so that the joined bits charge to it from the
 # bench's source, as they are at that level in a chip that runs at the start code. The slowest
-# join, bit 6 through about 3 kohm, takes about 4 ns a time constant.
+# join, bit 6 at slow_cold, takes about 6 ns a time constant and is within 0.3 mV of the start
+# level at the release (probe of the zero-load deck at code 0, 2026-12-25). Open, the switch's
+# 1e13 ohm passes under 0.15 pA, against the nanoampere ramp currents that the 10 nA bias sets.
 RAMP_START_V = 0.3
 RAMP_RELEASE_S = 50e-9
 
