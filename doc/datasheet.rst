@@ -230,6 +230,5 @@ attempts made on it (design notes).
   fast_hot) against the plan's 15 nA at low codes, mostly the cost of the reference diodes that hold its
   ratios over mismatch. The zero-load input current stays within its limit.
 - The load step at floor 0 bottoms at 1.116 V (1.194 V at half the maximum step, ``make
-  step-check`` on commit 4679598) against the
-  stretch aim of 1.35 V. Use a floor of 8
-  where a 20 µA step can come without warning.
+  step-check`` on commit 4679598) against the stretch aim of 1.35 V. Use a floor of 8 where a
+  20 µA step can come without warning.

@@ -936,7 +936,7 @@ Selects arrived after a regulated start
    2026-12-25). Open, the switch's 1e13 Ω passes under 0.15 pA, against the nanoampere ramp
    currents that the 10 nA bias sets. Each regulated run reads every select at the release and at
    the first falling clock edge, before which no select can change, and fails where the two
-   differ (tools/converter_runs.py, check_start). In the 1 µA run at fast_hot, Vin 3.3 V the
+   differ or where that edge comes before the release (tools/converter_runs.py, check_start). In the 1 µA run at fast_hot, Vin 3.3 V the
    first rising clock edge now comes at 22.9 µs, about the 22.3 µs of code 4's low half there,
    against 28.8 µs. The output still droops, to 1.427 V: the bench starts at code 4, and the
    output falls while every code 4 period fires, so the loop climbs to code 6 within the window, and its five counted cycles read 1.4626 V, 1.4626 V again at half the maximum step
@@ -1412,20 +1412,20 @@ alone on one core (2026-12-23), and so was the core_clock bench at typical and f
    * - converter (20 µA, 5 + 10 cycles)
      - 10 ns
      - 3 corners, and 2 more for the planted circuit faults
-     - 180 to 247 s
-     - 17.4 min
+     - 166 to 269 s
+     - 17.6 min
      - 2 min
    * - regulation (4 trim trials of 1 + 3 cycles once a corner, 20 µA 2 + 8, 1 µA 2 + 5)
      - 10 ns
      - 3 corners × 3 Vin
-     - 221 to 485 s
-     - 48.8 min
+     - 215 to 490 s
+     - 46.5 min
      - 8 min
    * - quiescent (zero load, 2 intervals after the first burst)
      - 50 ns
      - 1
-     - 448 s
-     - 7.5 min
+     - 283 s
+     - 4.7 min
      - 5 min
    * - startup (10 µs and 100 µs ramps and the cold 10 µs ramp, 6 + 3 cycles after hand-over)
      - 50 ns
@@ -1436,20 +1436,20 @@ alone on one core (2026-12-23), and so was the core_clock bench at typical and f
    * - step (floor 0 and 8)
      - 10 ns
      - 1
-     - 564 s
-     - 9.4 min
+     - 537 s
+     - 9.0 min
      - 6 min
    * - walkdown (1 µA, 400 µs from code 6, Vin 2.7, 3.0 and 3.3 V, typical)
      - 10 ns
      - 3
-     - 419 to 694 s (635 s alone on one core for 2.7 V)
-     - 26.1 min
+     - 366 to 603 s (635 s alone on one core for 2.7 V, commit f142d87)
+     - 23.2 min
      - none in the plan
    * - model (block decks, then the converter at 20 µA)
      - 10 ns in the converter run
      - 3
-     - 237 to 269 s
-     - 12.8 min
+     - 286 to 314 s
+     - 14.9 min
      - 5 min
    * - trim_search (taps, trip point and stage decks, then the model)
      - per deck
@@ -1482,13 +1482,14 @@ alone on one core (2026-12-23), and so was the core_clock bench at typical and f
      - 5.5 min
      - 3 min
 
-The walkdown bench's figures come from the sign-off run of commit f142d87 (2026-12-24), and
-its 2.7 V run, the longest, took 635 s alone on one core on the same day. With it the sum is
-about 179 core-minutes, within the plan's 180 with the model and logic but with no room left;
-the rest of the table is from the run of commit 60ec2ba. The sum before the walkdown bench was
-about 153 core-minutes. The ``.ci/run`` of commit d2dbf7f on a fresh clone (2026-12-24) took
-38.4 minutes and counted 208.4 core-minutes, with scratch runs using one to two more cores
-through its first half; its figures equal those of the run of commit f142d87. The operating system counted 154.4 core-minutes (user and
+The rows of the converter, regulation, quiescent, step, walkdown and model benches, whose runs
+all start regulated, come from the ``.ci/run`` of commit a7994e1 on a fresh clone (2026-12-25,
+with no other simulation beside it, 32.9 minutes and 179.9 core-minutes for the whole run),
+with the ramp held for 50 ns at each regulated start; the rest of the table is from the run of
+commit 60ec2ba. The walkdown bench's 2.7 V run, the
+longest, took 635 s alone on one core on commit f142d87, before the held ramp, which adds 50 ns
+to a run of 400 µs. The sum is about 173 core-minutes, within the plan's 180 with the model and
+logic. The operating system counted 154.4 core-minutes (user and
 system time) for the whole ``.ci/run`` of commit 60ec2ba (29.5 minutes on 8 cores, with
 ``make step-check`` using two to four more cores in its first quarter hour), against the plan's
 180 with the model and logic. The run of commit 530f0be under /tmp/CI_Final_Scratch counted
@@ -1505,17 +1506,9 @@ as each run took 15 to 25% more CPU on the shared machine. An earlier run with t
 core, before the clock was routed away from the trigger, took 183 user-minutes: the bursts of
 clock edges at codes 5 to 7 had doubled the cost of the light-load runs.
 
-The ``.ci/run`` of commit 4679598 on a fresh clone (2026-12-25), the first with the ramp held
-for 50 ns at each regulated start, took 32.3 minutes and counted 180.0 core-minutes, with a
-scratch regulation run at half the step on one more core for about 20 minutes. It stopped after
-``signoff/ilmcap.toml``, which failed on the stale vout_1u row of signoff/pending, so
-``signoff/core.toml`` was run after it on the same clone (2.3 minutes, 7.3 core-minutes). Its
-benches printed 56.9 core-minutes for the regulation runs (254 to 619 s a run), 5.4 for the
-zero-load run, 8.1 for the load step and 22.1 for the walkdown runs (337 to 584 s), against
-48.8, 7.5, 9.4 and 26.1 in the table; the held ramp adds 50 ns to runs of 100 µs or more, so the
-table stands. The ``.ci/run`` of commit fcd1855 on a fresh clone (2026-12-25), with nothing
-else running, took 36.6 minutes and counted 203.9 core-minutes with signoff/core.toml, and
-gave the same 248 figures.
+With the held ramp the whole ``.ci/run`` counted 180.0 core-minutes on commit 4679598 (without
+signoff/core.toml, a scratch regulation run beside it), 203.9 on fcd1855, 174.0 on 0ea5d70 and
+179.9 on a7994e1, the last three with no other simulation beside them (2026-12-25).
 
 Layout
 ------

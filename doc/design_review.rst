@@ -87,10 +87,10 @@ says so and stands in signoff/pending.
      - Every run starts regulated at the code that its load needs and stops on its last counted
        cycle. Each bench has a CPU budget.
      - the CPU table in the design notes, and CI's own time
-     - Met by the per-bench table only: about 179 core-minutes with the model, the logic and the
+     - Met by the per-bench table only: about 173 core-minutes with the model, the logic and the
        walkdown bench, against 180 (design notes). The clean-clone runs of commits f142d87 and
-       d2dbf7f counted 205 and 208 core-minutes with scratch runs beside them, and that of
-       fcd1855 203.9 with nothing beside it.
+       d2dbf7f counted 205 and 208 core-minutes with scratch runs beside them, and those of
+       fcd1855, 0ea5d70 and a7994e1 203.9, 174.0 and 179.9 with none.
    * - R8
      - The deliverable current at slow_cold was overstated: 80 ns phase time constants leave
        24 to 27 µA at code 11.
@@ -126,8 +126,8 @@ says so and stands in signoff/pending.
      - Runs start settled, stop on their last counted cycle, and count few cycles. The sequencer
        selects its slowest clock in reset, so start-up ramps do not pay for idle edges.
      - the CPU table in the design notes and CI's time
-     - Met: 154.4 core-minutes for the whole run with the model and logic, against 180 (sign-off
-       run, design notes).
+     - Met: about 173 core-minutes by the per-bench table with the model and logic, against 180;
+       the whole ``.ci/run`` of commit a7994e1 counted 179.9 (design notes, CPU time).
    * - V3
      - efficiency_1u, vout_1u at slow_cold, 3.3 V and loop_settles were measured through phantom
        fires, and quiescent was never measured.

@@ -89,8 +89,8 @@ class ParseFigures(unittest.TestCase):
 
 
 class RegulatedStart(unittest.TestCase):
-    def output(self, release, first_edge):
-        lines = []
+    def output(self, release, first_edge, edge_s=2e-5):
+        lines = [f"first_edge_s = {edge_s}"]
         for net in SELECT_NETS:
             lines.append(f"release_{net} = {release.get(net, 0.0)}")
             lines.append(f"first_edge_{net} = {first_edge.get(net, 0.0)}")
@@ -104,6 +104,11 @@ class RegulatedStart(unittest.TestCase):
         print("converter runs: a select that reaches its start level after the ramp's release must stop the run")
         with self.assertRaises(RunError):
             check_start("run", self.output({"cap0": 1.5}, {"cap0": 1.5, "cap1": 1.5}))
+
+    def test_edge_before_release_fails(self):
+        levels = {"cap0": 1.5}
+        with self.assertRaises(RunError):
+            check_start("run", self.output(levels, levels, edge_s=3e-8))
 
     def test_missing_reading_fails(self):
         text = self.output({}, {}).replace("release_mirror0 = 0.0\n", "")

@@ -250,7 +250,7 @@ vramp_release ramp_release 0 pwl(0 1 {release:.4g} 1 {release + 1e-9:.4g} 0)
 
 def start_checks():
     """Control lines that read every select at the ramp's release and at the first falling clock edge."""
-    lines = []
+    lines = ["meas tran first_edge_s when v(xdut.clk)=0.75 fall=1"]
     for net in SELECT_NETS:
         lines.append(f"meas tran release_{net} find v(xdut.{net}) at={RAMP_RELEASE_S:.4g}")
         lines.append(f"meas tran first_edge_{net} find v(xdut.{net}) when v(xdut.clk)=0.75 fall=1")
@@ -260,14 +260,18 @@ def start_checks():
 def check_start(name, output):
     """Fail a run whose selects at the ramp's release differ from those at its first falling clock edge.
 
-    The selects change only at falling clock edges, so those just before the first one are the
-    start code's, as the built sequencer decodes it. Each select is read as set above 0.75 V.
+    While ready is high the selects change only at falling clock edges, so those just before the
+    first one are the start code's, as the built sequencer decodes it, provided that edge comes
+    after the release. Each select is read as set above 0.75 V.
     """
-    names = [f"{when}_{net}" for net in SELECT_NETS for when in ("release", "first_edge")]
+    names = ["first_edge_s"] + [f"{when}_{net}" for net in SELECT_NETS for when in ("release", "first_edge")]
     try:
         found = parse_figures(output, names)
     except RunError as error:
         raise RunError(f"{name}: {error}") from error
+    if found["first_edge_s"] <= RAMP_RELEASE_S:
+        raise RunError(f"{name}: the first falling clock edge, at {found['first_edge_s']:.3g} s, "
+                       "comes before the ramp is released")
     late = [net for net in SELECT_NETS if (found[f"release_{net}"] > 0.75) != (found[f"first_edge_{net}"] > 0.75)]
     if late:
         raise RunError(f"{name}: {', '.join(late)} not yet at the start code's level when the ramp is released")
